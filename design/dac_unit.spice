@@ -1,0 +1,17 @@
+* dac_unit: 5 uA cascoded PMOS source steered to OUT or DUMP
+.subckt dac_unit VDD VSS VBP VBPC D OUT DUMP
+
+* source and cascode, same devices as the replica in dco_bias
+xsrc src VBP VDD VDD sg13_lv_pmos w=8u l=2u                 $ 16 um2 for about 0.6% sigma(I)/I
+xcas com VBPC src VDD sg13_lv_pmos w=4u l=0.5u ng=2         $ shared drain keeps the VDD-tied junction small
+
+* steering pair
+xout OUT dn com VDD sg13_lv_pmos w=2u l=0.13u ng=2          $ on for D high, shared drain for low OUT capacitance
+xdump DUMP dp com VDD sg13_lv_pmos w=2u l=0.13u ng=2        $ on for D low
+
+* driver
+xinv1p dn D VDD VDD sg13_lv_pmos w=1u l=0.13u               $ minimum inverter, drives one switch gate
+xinv1n dn D VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv2p dp dn VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv2n dp dn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends dac_unit

@@ -1,0 +1,105 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import dcobench as bench  # noqa: E402
+
+
+def sine(freq, amplitude, stop=40e-9, step=3e-12, growth=0.0, phase=0.3):
+    rng = np.random.default_rng(7)
+    time = np.cumsum(rng.uniform(0.5, 1.5, int(stop / step)) * step)
+    envelope = amplitude * (1 + growth * time / stop)
+    return time, envelope * np.sin(2 * np.pi * freq * time + phase)
+
+
+def test_frequency_of_a_known_sine():
+    time, wave = sine(1.8e9, 0.4)
+    measured = bench.frequency(time, wave, 5e-9, 40e-9)
+    assert measured == pytest.approx(1.8e9, rel=2e-5)
+
+
+def test_frequency_tells_two_tones_apart_by_one_level():
+    time, low = sine(1.8e9, 0.4)
+    _, high = sine(1.8e9 + 0.87e6, 0.4)
+    difference = bench.frequency(time, high, 5e-9, 40e-9) - bench.frequency(time, low, 5e-9, 40e-9)
+    assert difference == pytest.approx(0.87e6, rel=0.05)
+
+
+def test_crossings_go_up_only():
+    time, wave = sine(1e9, 1.0, stop=10e-9, step=1e-12, phase=0.0)
+    up = bench.rising_crossings(time, wave)
+    down = bench.rising_crossings(time, -wave)
+    assert np.all(np.diff(up) == pytest.approx(1e-9, rel=1e-3))
+    assert (down[0] - up[0]) % 1e-9 == pytest.approx(0.5e-9, rel=1e-3)
+
+
+def test_amplitude_is_half_peak_to_peak():
+    time, wave = sine(1.8e9, 0.3)
+    change, amplitude = bench.envelope_change(time, wave)
+    assert amplitude == pytest.approx(0.3, rel=2e-3)
+    assert change < 1e-3
+
+
+def test_growing_envelope_is_seen():
+    time, wave = sine(1.8e9, 0.3, growth=0.2)
+    change, _ = bench.envelope_change(time, wave)
+    assert change > 0.002
+
+
+def test_short_or_empty_wave_fails():
+    with pytest.raises(bench.BenchError):
+        bench.frequency([0, 1e-9], [0, 1], 0, 1e-9)
+    time, wave = sine(1.8e9, 0.3, stop=5e-9)
+    with pytest.raises(bench.BenchError):
+        bench.envelope_change(time, wave)
+    with pytest.raises(bench.BenchError):
+        bench.frequency(time, np.ones_like(time), 0, 1)
+
+
+def test_garbled_wave_file_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0.1\n1e-12 oops\n")
+    with pytest.raises(ValueError):
+        bench.read_wave(path)
+    path.write_text("")
+    with pytest.raises(Exception):
+        bench.read_wave(path)
+
+
+def test_read_values_needs_every_name():
+    text = "key: vctrl0 0.25\nkey: vctrl1 0.31\n"
+    assert bench.read_values(text, ["vctrl0", "vctrl1"]) == {"vctrl0": 0.25, "vctrl1": 0.31}
+    with pytest.raises(bench.BenchError):
+        bench.read_values(text, ["vctrl0", "vctrl2"])
+    with pytest.raises(bench.BenchError):
+        bench.read_values("key: vctrl0 nan-ish\n", ["vctrl0"])
+
+
+def test_band_margin_covered_both_orders():
+    spans = [(1.70e9, 1.78e9), (1.76e9, 1.83e9), (1.82e9, 1.87e9)]
+    assert bench.band_margin(spans, 1.75e9, 1.85e9) == pytest.approx(0.02e9)
+    assert bench.band_margin(spans[::-1], 1.75e9, 1.85e9) == pytest.approx(0.02e9)
+    wider_low = [(1.60e9, 1.78e9)] + spans[1:]
+    assert bench.band_margin(wider_low, 1.75e9, 1.85e9) == pytest.approx(0.02e9)
+    wider_high = spans[:2] + [(1.82e9, 1.95e9)]
+    assert bench.band_margin(wider_high, 1.75e9, 1.85e9) == pytest.approx(0.05e9)
+
+
+def test_band_margin_gap_and_short_end():
+    gap = [(1.70e9, 1.78e9), (1.79e9, 1.90e9)]
+    assert bench.band_margin(gap, 1.75e9, 1.85e9) == pytest.approx(-0.01e9)
+    short = [(1.70e9, 1.78e9), (1.77e9, 1.83e9)]
+    assert bench.band_margin(short, 1.75e9, 1.85e9) == pytest.approx(-0.02e9)
+    low_short = [(1.76e9, 1.90e9)]
+    assert bench.band_margin(low_short, 1.75e9, 1.85e9) == pytest.approx(-0.01e9)
+    with pytest.raises(bench.BenchError):
+        bench.band_margin([], 1.75e9, 1.85e9)
+
+
+def test_least_overlap_finds_the_gap():
+    spans = [(1.90e9, 1.95e9), (1.86e9, 1.91e9), (1.80e9, 1.85e9)]
+    assert bench.least_overlap(spans) == pytest.approx(-0.01e9)
+    assert bench.least_overlap(spans[:2]) == pytest.approx(0.01e9)
