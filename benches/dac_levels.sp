@@ -25,7 +25,7 @@ vtank tank 0 0.55
 
 * thermometer code from the level, each line through 1k
 * The sweep source vlevel sets the level. Line i ramps up as the level goes from i to i + 1, and
-* the sweep takes five points a level, because a whole-swing jump of one line sends every
+* the sweep takes eight points a level, because a whole-swing jump of one line sends every
 * operating point into gmin stepping.
 vlevel level 0 0
 bt0 ts0 0 v = {vdd} * min(max(v(level) - 0, 0), 1)
@@ -159,15 +159,15 @@ rt63 ts63 t63 1k
 
 .control
 save v(vctrl) v(dacout)
-dc vlevel 0 64.1 0.2
+dc vlevel 0 64.05 0.125
 let n = length(v(vctrl))
-if n = 321
+if n = 513
   let level_vctrl = vector(65)
   let level_vdac = vector(65)
   let k = 0
   while k < 65
-    let level_vctrl[k] = v(vctrl)[5*k]
-    let level_vdac[k] = v(dacout)[5*k]
+    let level_vctrl[k] = v(vctrl)[8*k]
+    let level_vdac[k] = v(dacout)[8*k]
     let k = k + 1
   end
   let step = level_vctrl[1] - level_vctrl[0]

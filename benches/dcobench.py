@@ -95,7 +95,7 @@ class Corner:
 
 def spiceinit(folder):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi",
                                                  "mosvar.osdi")]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")

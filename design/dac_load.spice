@@ -10,5 +10,5 @@ xrdump DUMP VSS VSS rppd w=4u l=18.2u                       $ matches OUT, so bo
 * carries the mismatch of the sum, which only moves the offset.
 xsrc src VBP VDD VDD sg13_lv_pmos w=8u l=2u m=17            $ DAC unit source
 xcas com VBPC src VDD sg13_lv_pmos w=4u l=0.5u ng=2 m=17    $ DAC unit cascode
-xon OUT VSS com VDD sg13_lv_pmos w=2u l=0.13u ng=2 m=17     $ DAC unit switch, held on
+xon OUT VSS com VDD sg13_lv_pmos w=1u l=0.2u m=17          $ DAC unit switch, held on
 .ends dac_load

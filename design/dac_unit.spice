@@ -6,8 +6,11 @@ xsrc src VBP VDD VDD sg13_lv_pmos w=8u l=2u                 $ 16 um2 for about 0
 xcas com VBPC src VDD sg13_lv_pmos w=4u l=0.5u ng=2         $ shared drain keeps the VDD-tied junction small
 
 * steering pair
-xout OUT dn com VDD sg13_lv_pmos w=2u l=0.13u ng=2          $ on for D high, shared drain for low OUT capacitance
-xdump DUMP dp com VDD sg13_lv_pmos w=2u l=0.13u ng=2        $ on for D low
+* Narrow switches need about 0.63 V VSG, so com sits above the top level and both switches stay
+* saturated. com then hardly moves when the unit is steered, and the on switch adds to the
+* cascode's output resistance.
+xout OUT dn com VDD sg13_lv_pmos w=1u l=0.2u               $ on for D high, VSG near 0.63 V keeps com above OUT
+xdump DUMP dp com VDD sg13_lv_pmos w=1u l=0.2u             $ on for D low
 
 * driver
 xinv1p dn D VDD VDD sg13_lv_pmos w=1u l=0.13u               $ minimum inverter, drives one switch gate
