@@ -16,17 +16,13 @@ xdac vdd 0 vbp vbpc
 xload vdd 0 vbp vbpc dacout dump dac_load
 xfilter vdd 0 vbf dacout vctrl biquad
 
-* varactor pair of dco_core as the DC load on vctrl
-* The core itself makes most operating points of the sweep fall back to gmin stepping (83 s at
-* tt against 20 s), and in DC it adds nothing here but the varactors' gate leakage.
-xvarp vctrl tank vctrl vctrl sg13_lv_pmos w=4000u l=0.5u ng=2000
-xvarn vctrl tank vctrl vctrl sg13_lv_pmos w=4000u l=0.5u ng=2000
-vtank tank 0 0.55
+* The filter drives no load here. In DC the varactors on vctrl draw only gate leakage, which
+* the filter's loop absorbs without moving vctrl, and their leakage model makes smooth sweeps
+* of this bench fall back to gmin stepping.
 
 * thermometer code from the level, each line through 1k
 * The sweep source vlevel sets the level. Line i ramps up as the level goes from i to i + 1, and
-* the sweep takes eight points a level, because a whole-swing jump of one line sends every
-* operating point into gmin stepping.
+* the sweep takes eight points a level.
 vlevel level 0 0
 bt0 ts0 0 v = {vdd} * min(max(v(level) - 0, 0), 1)
 rt0 ts0 t0 1k
@@ -157,17 +153,45 @@ rt62 ts62 t62 1k
 bt63 ts63 0 v = {vdd} * min(max(v(level) - 63, 0), 1)
 rt63 ts63 t63 1k
 
+* holds on dacout and dump, and the injection into dacout, for the two sweeps below
+vpinout pinout 0 0.3
+rpinout pinout dacout 1m
+vpindump pindump 0 0.2
+rpindump pindump dump 1m
+iinject 0 dacout 0
+
+* The operating points come from two DC sweeps, because a sweep of the level alone falls
+* into gmin or source stepping at most flips of a unit's driver (up to 5 min at ss_cold), and
+* it converges reliably only while dacout and dump are held. The first sweep steps the level
+* with both held and records the current that each level adds to dacout. The second releases
+* them, stays at level 0 and injects a swept current into dacout, so it gives dacout and vctrl
+* as functions of that current on the real load, pedestal and filter. Level k is then the point
+* of the second sweep whose current equals what the units add at level k. Holding dacout at
+* 0.3 V instead of its free value moves the unit currents by their output conductance alone,
+* which shifts vctrl by less than 0.1 mV at the ends of the range and a step by about 1 uV.
 .control
-save v(vctrl) v(dacout)
+save v(pinout) v(dacout) v(vctrl)
 dc vlevel 0 64.05 0.125
-let n = length(v(vctrl))
-if n = 513
+set plot_levels = $curplot
+let added = (v(dacout) - v(pinout)) / 1m
+let added = added - added[0]
+let npoints = length(added)
+alter rpinout 1e12
+alter rpindump 1e12
+alter vlevel dc=0
+dc iinject 0 350u 0.5u
+let ninject = length(v(dacout))
+let nlevels = {$plot_levels}.npoints
+if nlevels = 513 & ninject = 701
   let level_vctrl = vector(65)
   let level_vdac = vector(65)
   let k = 0
   while k < 65
-    let level_vctrl[k] = v(vctrl)[8*k]
-    let level_vdac[k] = v(dacout)[8*k]
+    let position = {$plot_levels}.added[8*k] / 0.5u
+    let j = floor(position)
+    let fraction = position - j
+    let level_vctrl[k] = v(vctrl)[j] + fraction * (v(vctrl)[j+1] - v(vctrl)[j])
+    let level_vdac[k] = v(dacout)[j] + fraction * (v(dacout)[j+1] - v(dacout)[j])
     let k = k + 1
   end
   let step = level_vctrl[1] - level_vctrl[0]
@@ -196,7 +220,7 @@ if n = 513
   echo "offset_l62_mv = $&o62"
   echo "offset_l64_mv = $&o64"
 else
-  echo "dac_levels: the level sweep stopped early"
+  echo "dac_levels: a sweep stopped early"
 end
 .endc
 .end

@@ -187,12 +187,12 @@ class Tone:
 
 # Trapezoidal steps of 10 ps read about 2 MHz below gear at 1 ps, as gear at 5 ps does, in half
 # the time of the latter.
-CORE_STOP_NS = 35
+CORE_STOPS_NS = (35, 60, 100)
 WINDOW_NS = 20
 STEP_PS = 10
 
 
-def core_transient(corner, name, vctrl, vdd, coarse, stop_ns=CORE_STOP_NS, window_ns=WINDOW_NS):
+def core_transient_once(corner, name, vctrl, vdd, coarse, stop_ns, window_ns=WINDOW_NS):
     """Frequency and amplitude of the core with bias, coil and buffer at a given VCTRL and supply.
     A 2.3 pC differential kick puts about 0.3 V on the tank at once, near the settled amplitude,
     so the envelope settles within the first 15 ns."""
@@ -224,9 +224,17 @@ wrdata {wave} diff
     run_deck(corner, name, body)
     time, diff = read_wave(wave)
     change, amplitude = envelope_change(time, diff)
-    if change > 0.002:
-        raise BenchError(f"{name}: envelope moved {100 * change:.2f}% over the last 10 ns")
     return Tone(frequency(time, diff, time[0], time[-1]), amplitude, change)
+
+
+def core_transient(corner, name, vctrl, vdd, coarse):
+    """A core transient measured once its envelope moves less than 0.2% over 10 ns. A run that
+    has not settled is repeated longer, twice at most."""
+    for stop_ns in CORE_STOPS_NS:
+        tone = core_transient_once(corner, name, vctrl, vdd, coarse, stop_ns)
+        if tone.settle <= 0.002:
+            return tone
+    raise BenchError(f"{name}: envelope still moved {100 * tone.settle:.2f}% over 10 ns at {stop_ns} ns")
 
 
 # coverage of the band
