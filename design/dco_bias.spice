@@ -44,8 +44,8 @@ xrp_vbpc pc_d VBPC VDD rppd w=0.5u l=190u                  $ 100k
 xcp_vbpc VBPC VDD cap_cmim w=30u l=30u m=36                $ 48 pF against the 81 cascodes' gate-drain capacitance
 
 * core tail line
-xmpt tb_d tb_d VDD VDD sg13_lv_pmos w=5u l=0.5u            $ one core tail finger at 50 uA
-xrp_vbt tb_d VBT VDD rppd w=0.5u l=380u                    $ 200k against the diode's 0.4 mS
+xmpt tb_d tb_d VDD VDD sg13_lv_pmos w=40u l=1u ng=2        $ two core tail fingers, 25 uA each
+xrp_vbt tb_d VBT VDD rppd w=0.5u l=380u                    $ 200k against the diode's 0.5 mS
 xcp_vbt VBT VDD cap_cmim w=30u l=30u m=18                  $ 24 pF
 
 * filter tail line

@@ -3,7 +3,7 @@
 .subckt dco_core VDD VSS VBT VCTRL VREF C0 C1 C2 C3 TP TN CT
 
 * tail
-xtail CT VBT VDD VDD sg13_lv_pmos w=550u l=0.5u ng=110       $ 110 of the VBT finger, 5.5 mA
+xtail CT VBT VDD VDD sg13_lv_pmos w=4400u l=1u ng=220       $ 220 of the VBT finger, 5.5 mA, 1 um for headroom and ro
 xcct CT VSS cap_cmim w=40u l=40u                             $ 2.4 pF, holds CT at 2f
 
 * cross-coupled pair
