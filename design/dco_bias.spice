@@ -60,11 +60,11 @@ xmnb bb_d bb_d VSS VSS sg13_lv_nmos w=2u l=0.5u            $ one buffer tail fin
 xrn_vbb bb_d VBB VSS rppd w=0.5u l=190u                    $ 100k
 xcn_vbb VBB VSS cap_cmim w=30u l=30u m=12                  $ 16 pF
 
-* buffer gate bias, 0.75 V
+* buffer gate bias, 0.9 V
 * Uncascoded: at 1.14 V and the slow resistor corner a cascode would push the source into triode.
 xmgs VBG VBP VDD VDD sg13_lv_pmos w=8u l=2u                $ one DAC unit source, 5 uA
-xrg VBG VSS VSS rppd w=0.5u l=288u                         $ 150k
-xcg VBG VSS cap_cmim w=30u l=30u m=8                       $ 11 pF, wC = 10/150k at 1 MHz
+xrg VBG VSS VSS rppd w=0.5u l=346u                         $ 180k, leaves the buffer tail 80 mV or more
+xcg VBG VSS cap_cmim w=30u l=30u m=8                       $ 11 pF, wC = 10/180k at 1 MHz
 
 * coarse bank off-state level, 0.5 V
 xmrs rs_s VBP VDD VDD sg13_lv_pmos w=8u l=2u               $ one DAC unit source, 5 uA

@@ -19,7 +19,7 @@ WORD[11:0] --> mash11 (-1..+2) --+--> level 0..64 --> thermometer --> T[63:0]   
 T[63:0] --> dac_unit x64 --> dac_load (rppd) --> biquad --> VCTRL
                                                              |
 COARSE[3:0] ---------------------------------------------> dco_core <--> coil (1 nH, Q 12)
-IREF --> dco_bias --> VBP VBPC VBF VBT VBB VBG VREF             |  (DC-coupled varactors)
+IREF --> dco_bias --> VBP VBPC VBF VBT VBB VBG VREF             |  (AC-coupled)
                                                              cml_buf --> OUTP, OUTN (50 fF each)
 ```
 

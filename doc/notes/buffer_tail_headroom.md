@@ -12,4 +12,6 @@ and 3.86 GHz at ss_cold (scratch AC runs of the buffer, 2026-12-19). With VBG at
 50 um pair the headroom is 83 to 187 mV over the four corners and the pole 4.65 to 5.64 GHz in the
 same runs. The pair stays in saturation because its drains sit near 0.95 V.
 
-This is not fixed yet. VBG belongs to dco_bias, so the level has to be raised there.
+VBG was raised to 0.9 V in dco_bias (its rppd from 150k to 180k). The buffer bench now prints a
+tail headroom of 129, 124, 130 and 110 mV, an output pole of 5.0, 4.7, 4.5 and 5.4 GHz and a
+swing of 468, 498, 479 and 438 mV (buffer bench, tt, ss_hot, ss_cold, ff_cold, 2026-12-20).

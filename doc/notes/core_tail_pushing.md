@@ -13,5 +13,7 @@ a lower output conductance. With a bench stand-in for the bias that mirrors it, 
 gave -7.2 MHz/V at ss_hot and -5.3 MHz/V at tt. A finger of 10/0.5 um at 25 uA gave -15.0 and
 -9.6 MHz/V.
 
-This is not fixed yet. dco_bias builds VBT from the 5/0.5 um finger, and the core must use the
-same finger, so the change has to be made on both sides at once.
+The tail and the VBT diode in dco_bias moved together to the 20/1 um finger at 25 uA (220 fingers
+in the core, two in the diode). Pushing now reads 7.8 MHz/V at tt and 8.7 MHz/V at ss_hot, and
+psrr at ss_hot rose from 36.0 to 39.0 dB (`signoff sim ... psrr pushing startup --corner
+ss_hot,tt`, 2026-12-20).

@@ -10,3 +10,8 @@ In the circuit the biquad's loop holds VCTRL at its operating point at DC, and i
 capacitor holds it at the tank's frequencies. The core transients now take VCTRL through 100 Ohm,
 which stands for both. The same runs showed that a 1 kOhm series resistor on the coarse pins
 moves f by about 0.7 MHz, so every bench drives those pins through 1 kOhm.
+
+The fine-gain bench showed the same fault. Through 20 kOhm it read 265 Hz/LSB at tt, against
+203 Hz/LSB from the whole circuit with its real filter. Through 100 Ohm it reads 211 Hz/LSB at
+COARSE 8, within 4% of the whole circuit (`signoff sim ... fine_gain --corner tt` and
+`... whole --corner tt`, 2026-12-20).
