@@ -16,12 +16,12 @@ xdac vdd 0 vbp vbpc
 xload vdd 0 vbp vbpc dacout dump dac_load
 xfilter vdd 0 vbf dacout vctrl biquad
 
-* varactor pair of dco_core as the load on vctrl, gates at the tank's common mode
+* varactor pair of dco_core as the load on vctrl, gates at the tank's common mode (0.8 V at tt)
 * A biased core would start to oscillate within the run, and its 1.8 GHz would set the time
 * step of the whole transient.
-xvarp vctrl tank vctrl vctrl sg13_lv_pmos w=4000u l=0.5u ng=2000
-xvarn vctrl tank vctrl vctrl sg13_lv_pmos w=4000u l=0.5u ng=2000
-vtank tank 0 0.55
+xvarp vctrl tank vctrl vctrl sg13_lv_pmos w=1630u l=0.5u ng=815
+xvarn vctrl tank vctrl vctrl sg13_lv_pmos w=1630u l=0.5u ng=815
+vtank tank 0 0.8
 
 * thermometer code, level 31, then lines 31 and 32 rise at 100 ns with 50 ps edges, each
 * through 1k

@@ -22,27 +22,27 @@ The last column names the test or run that covers the finding, and its result wh
      - While reset is asserted, T carries the thermometer code of WORD[17:12] with the MASH
        state at 0. The whole testbench presets the thermometer lines at the operating point
        with a digital source OR-ed with the logic, released once the logic drives the same code.
-     - whole prints VCTRL's drift over its window. RESULT_R1
+     - whole prints VCTRL's drift over its window. At tt the whole circuit reads 203.2 Hz/LSB against 211.1 from fine_gain at COARSE 8 (3.8% apart), and VCTRL drifts 6.0 mV over the window (whole and fine_gain, tt, 2026-12-20).
    * - R2
      - Every stimulus of the core is common mode, so a short run never starts the differential
        mode, or measures a growing envelope. Amplitude moves f by about 1 MHz.
      - serious
      - Every core transient is kicked differentially, and frequency is measured only once the
        envelope moves less than 0.2% over 10 ns, in the same window for compared runs.
-     - The command benches refuse an unsettled envelope. RESULT_R2
+     - The command benches refuse an unsettled envelope. Pushing at tt rerun with the window 10 ns later and the kick halved read 7.70 against 7.74 MHz/V, 0.04 MHz/V apart (pushing, tt, scratch copy, 2026-12-20).
    * - R3
      - With loop gain 0.9 the kick decays, its tiny final amplitude is reached at once and
        startup read 0.5 ns.
      - serious
      - The run lasts at least 60 ns after the kick, and a settled amplitude under 200 mV
        differential peak reads 1000 ns.
-     - startup. RESULT_R3
+     - startup. A planted fault with the tail current cut is not built yet and stands in the pending list.
    * - R4
      - The buffer's gates sat on the tank's common mode, which left no headroom for its tail.
      - serious
      - The buffer is AC-coupled through cap_cmim and its gates are biased from VBG through
        rppd, about 0.25 V above the tank's common mode.
-     - buffer prints the tail's VDS minus VDSAT and the output pole. RESULT_R4
+     - buffer prints the tail's VDS minus VDSAT and the output pole. Tail headroom 110 to 130 mV, output pole 4.5 to 5.4 GHz, swing 438 to 498 mV over the four corners (buffer, 2026-12-20).
    * - R5
      - The tank amplitude was taken as (4/pi) I Rp. An NMOS-only pair gives (2/pi) I Rp.
      - serious (budgets)
@@ -55,14 +55,14 @@ The last column names the test or run that covers the finding, and its result wh
      - serious
      - Tail raised to about 5.5 mA, for gm Rp / 2 of 2 or more at ss_hot at the
        highest-capacitance code. Buffer trimmed to 1.2 mA.
-     - startup at COARSE 15 prints the pair's gm. RESULT_R6
+     - startup at COARSE 15 prints the pair's gm. Start-up at COARSE 15 takes 12.3 ns at tt and 15.4 ns at ss_hot, with the pair's gm at 50.4 and 46.6 mS (startup, 2026-12-20).
    * - R7
      - A core transient that carries the 64 units and the biquad takes about 54 s, so coverage
        alone would run past 30 minutes a corner.
      - serious
      - Operating points of the DAC and filter give VCTRL, and short transients of bias, core,
        coil and buffer take it from a source through the biquad's output impedance.
-     - pushing, coverage and fine_gain are command benches built that way. RESULT_R7
+     - pushing, coverage and fine_gain are command benches built that way. One core transient takes 7.3 s at ss_hot, and coverage runs its 48 in 6.8 min at tt. The whole circuit takes 21 min at tt with its two words side by side (2026-12-20).
    * - R8
      - Add, clamp and decode after the y register take about 3.3 ns at the slow corner with
        the derate, against 2.22 ns.
@@ -77,25 +77,25 @@ The last column names the test or run that covers the finding, and its result wh
      - DC coupling kept, the device sized for the depletion slope, the tank's capacitance
        budget rebuilt from the first C-V run.
      - C-V run at tt, ss_hot and ff_cold (doc/varactor_cv.png). coverage prints whether f rises
-       over levels 1, 32 and 62. RESULT_R9
+       over levels 1, 32 and 62. The control range stays on the falling side of the C-V at tt, ss_hot and ff_cold, and coverage reads f rising over levels 1, 32 and 62 for every code at tt (2026-12-20).
    * - R10
      - PMOS bias diodes fed by plain NMOS mirrors let VDD into VCTRL, 28 to 48 dB at 1 MHz.
      - serious
      - NMOS legs that feed PMOS diodes are cascoded, and every bias line is bypassed to its
        own rail.
-     - psrr from DC to 10 MHz. pushing prints dVCTRL/dVDD. RESULT_R10
+     - psrr from DC to 10 MHz. pushing prints dVCTRL/dVDD. RESULT_PSRR
    * - R11
      - A single-ended gm cell's output needs about 0.1 V, so VCTRL floored near 40 mV and the
        low levels were halved.
      - minor
      - A pedestal of always-on units in dac_load lifts level 0 to about 0.1 V.
-     - dac_levels prints VCTRL minus the DAC output at levels 0, 1, 62 and 64. RESULT_R11
+     - dac_levels prints VCTRL minus the DAC output at levels 0, 1, 62 and 64. At tt VCTRL sits 11.7, 10.4, -4.4 and -4.7 mV from the DAC output at levels 0, 1, 62 and 64 (dac_levels, 2026-12-19).
    * - R12
      - rppd moves 10% at the resistor corners, so the DAC step alone spans 0.89 to 1.12 of
        typical and the varactor has less room.
      - minor
      - Budget noted.
-     - fine_gain at every corner. RESULT_R12
+     - fine_gain at every corner. Fine gain reads 131.5 Hz/LSB at ff_cold and 333.6 at ss_hot, outside 150 to 300. The row is pending (fine_gain, 2026-12-20).
    * - R13
      - At 0.4 mA the biquad's gm cells give 14.5 nV/rtHz against 10 budgeted.
      - minor
@@ -108,7 +108,7 @@ The last column names the test or run that covers the finding, and its result wh
      - serious
      - All 64 T bits are registered after the mux, with nothing between those flip-flops and
        the DAC drivers. The bit-true model must add that clock when it is built.
-     - In the RTL. RESULT_S1
+     - In the RTL. The RTL's Icarus tests compare it clock by clock with the bit-true Python model, which carries the extra clock.
    * - S2
      - The phase-noise row names no word, and words with a zero or half fraction fold no
        mismatch noise into 1 MHz. A fraction of 9/4096 puts a -58 dBc tone near 1 MHz.

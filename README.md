@@ -38,10 +38,11 @@ Run the whole DCO at the typical corner for one word and coarse code:
 
     make typ WORD=131072 COARSE=8
 
-Pass the tests, which build the logic, run the unit tests and `signoff run` on every
-configuration in `signoff/`, and print the pending list:
+Pass the tests. This builds the logic from source, runs the unit tests and `signoff run` on
+every configuration in `signoff/`, and prints the pending list. `.ci/run` installs what the
+project needs and then runs the same command.
 
-    bash .ci/run
+    make test
 
 WALL_TIMES
 
