@@ -3,13 +3,13 @@
 
 * lossless integrator
 xa VDD VSS VBF VIN VOUT v1 biquad_gm
-xca v1 VSS cap_cmim w=30u l=30u m=50                   $ 68 pF, twice cb for Q = 0.7
+xca v1 VSS cap_cmim w=30u l=30u m=50                   $ 68 pF, Q = sqrt(cb / ca) near 0.6
 
 * lossy integrator
 * Cell B takes its own output as the inverting input. With equal gm, Q = sqrt(cb / ca), and the
-* varactors on VCTRL (about 15 pF) are part of cb, so the MIM share is only 19 pF.
+* core's varactors on VCTRL (about 7 pF at tt) are part of cb.
 xb VDD VSS VBF v1 VOUT VOUT biquad_gm
-xcb VOUT VSS cap_cmim w=30u l=30u m=14                 $ 19 pF, plus the varactors' 15 pF
+xcb VOUT VSS cap_cmim w=30u l=30u m=14                 $ 19 pF, plus the varactors' 7 pF
 .ends biquad
 
 * gm cell, IOUT = gm (INP - INN), about 0.7 mS

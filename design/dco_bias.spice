@@ -46,7 +46,7 @@ xcp_vbpc VBPC VDD cap_cmim w=30u l=30u m=36                $ 48 pF against the 8
 * core tail line
 xmpt tb_d tb_d VDD VDD sg13_lv_pmos w=40u l=1u ng=2        $ two core tail fingers, 25 uA each
 xrp_vbt tb_d VBT VDD rppd w=0.5u l=380u                    $ 200k against the diode's 0.5 mS
-xcp_vbt VBT VDD cap_cmim w=30u l=30u m=18                  $ 24 pF
+xcp_vbt VBT VDD cap_cmim w=30u l=30u m=72                  $ 97 pF against the tail's 2.3 pF of gate-drain coupling
 
 * filter tail line
 xmpf fb_d fb_d VDD VDD sg13_lv_pmos w=16u l=1u             $ one biquad tail finger at 10 uA

@@ -14,5 +14,6 @@ the drain at the 0.3 V VSD that the switches leave it, about 0.8% per volt at 1 
 With the core as the load, the tank common mode moves by -17 dB at tt and -9 dB at ss_cold
 relative to VDD, because the tail runs near triode (see core_tail_pushing.md), and the
 varactors carry it onto vctrl. psrr then reads 49.0 dB at tt, 42.4 dB at ss_cold, 36.0 dB at
-ss_hot and 53.8 dB at ff_cold (signoff sim psrr, 2026-12-20). ss_hot misses the 40 dB limit
-until the tail is fixed.
+ss_hot and 53.8 dB at ff_cold (signoff sim psrr, 2026-12-20). ss_hot missed the 40 dB limit
+until the tail's finger and its VBT bypass were fixed (core_tail_pushing.md and
+core_tail_gate_coupling.md).
