@@ -72,6 +72,25 @@ def envelope_change(time, wave, span=10e-9):
     return abs(amplitudes[-1] - amplitudes[earlier]) / amplitudes[-1], amplitudes[-1]
 
 
+def averaged_envelope_change(time, wave, average, span=10e-9):
+    """Relative change of the mean |wave| over the last `average` seconds against the same mean
+    `span` earlier. Averaging over whole dither periods keeps the modulator's own ripple out."""
+    time = np.asarray(time, dtype=float)
+    magnitude = np.abs(np.asarray(wave, dtype=float))
+    stop = time[-1]
+    if stop - time[0] < average + span:
+        raise BenchError(f"waveform shorter than {(average + span) * 1e9:.1f} ns")
+
+    def mean(first, last):
+        inside = (time >= first) & (time <= last)
+        if np.count_nonzero(inside) < 4:
+            raise BenchError("too few points in an averaging span")
+        return np.trapezoid(magnitude[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+    late = mean(stop - average, stop)
+    return abs(late - mean(stop - average - span, stop - span)) / late
+
+
 # running ngspice
 
 @dataclass

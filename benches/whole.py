@@ -13,6 +13,9 @@ STOP = 240e-9
 WINDOW = 50 / 450e6
 MODULATOR_CYCLE = 1 / 450e6
 WORDS = (24 * 4096 + 2048, 40 * 4096 + 2048)
+# Frequency counts only from an envelope that moves less than this over 10 ns, taken as means over
+# 8 modulator cycles, two periods of the half-level dither.
+SETTLED = 0.002
 
 
 def deck(corner, word, coarse):
@@ -74,13 +77,11 @@ def figures(path):
     inside = time >= start
     _, tank_amplitudes = bench.cycle_amplitudes(time[inside], tank[inside])
     _, out_amplitudes = bench.cycle_amplitudes(time[inside], out[inside])
-    first = mean_over(time, np.abs(tank), start, start + 10e-9)
-    last = mean_over(time, np.abs(tank), STOP - 10e-9, STOP)
     return {
         "frequency": bench.frequency(time, tank, start, STOP),
         "swing": out_amplitudes.mean(),
         "amplitude": tank_amplitudes.mean(),
-        "envelope": abs(last - first) / last,
+        "envelope": bench.averaged_envelope_change(time, tank, 8 * MODULATOR_CYCLE),
         "idd": mean_over(time, isup, 0, STOP),
         "vctrl": mean_over(time, vctrl, start, STOP),
         "drift": mean_over(time, vctrl, STOP - MODULATOR_CYCLE, STOP)
@@ -96,8 +97,13 @@ def measure(corner):
     else:
         words, coarse = WORDS, 8
     runs = run_words(corner, words, coarse)
+    settled = all(run["envelope"] <= SETTLED for run in runs)
+    bench.report("envelope_change_pct", max(run["envelope"] for run in runs) * 100)
 
-    if single:
+    if not settled:
+        print(f"frequency not reported: the envelope moved more than {SETTLED * 100:.1f}% over 10 ns",
+              file=sys.stderr)
+    elif single:
         bench.report("freq_ghz", runs[0]["frequency"] / 1e9, 7)
         bench.report("vctrl_mv", runs[0]["vctrl"] * 1e3)
     else:
@@ -111,7 +117,6 @@ def measure(corner):
     bench.report("amp_mv", min(run["amplitude"] for run in runs) * 1e3)
     bench.report("idd_ma", np.mean([run["idd"] for run in runs]) * 1e3)
     bench.report("vctrl_drift_mv", max((run["drift"] for run in runs), key=abs) * 1e3)
-    bench.report("envelope_change_pct", max(run["envelope"] for run in runs) * 100)
 
 
 if __name__ == "__main__":

@@ -103,3 +103,29 @@ def test_least_overlap_finds_the_gap():
     spans = [(1.90e9, 1.95e9), (1.86e9, 1.91e9), (1.80e9, 1.85e9)]
     assert bench.least_overlap(spans) == pytest.approx(-0.01e9)
     assert bench.least_overlap(spans[:2]) == pytest.approx(0.01e9)
+
+
+def dithered(growth_per_10ns, stop=60e-9):
+    time = np.arange(0, stop, 5e-12)
+    cycle = 1 / 450e6
+    dither = 0.01 * np.sign(np.sin(2 * np.pi * time / (4 * cycle)))
+    envelope = 0.5 * (1 + growth_per_10ns * time / 10e-9) * (1 + dither)
+    return time, envelope * np.sin(2 * np.pi * 1.8e9 * time)
+
+
+def test_averaged_envelope_ignores_the_dither():
+    time, wave = dithered(0.0)
+    assert bench.averaged_envelope_change(time, wave, 8 / 450e6) < 2e-4
+
+
+def test_averaged_envelope_sees_a_slow_rise():
+    time, wave = dithered(0.004)
+    change = bench.averaged_envelope_change(time, wave, 8 / 450e6)
+    assert change == pytest.approx(0.004 / 1.024, rel=0.1)
+    assert change > 0.002
+
+
+def test_averaged_envelope_needs_enough_wave():
+    time, wave = dithered(0.0, stop=20e-9)
+    with pytest.raises(bench.BenchError):
+        bench.averaged_envelope_change(time, wave, 8 / 450e6)
