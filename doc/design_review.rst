@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given
-only the requirements and the plan. Each finding below came with a failing case worked by hand.
-The plan was fixed for every one of them. A second reading of the plan added cases S1 and S2.
+Before any design work the plan was worked through case by case, by hand and from the kit's model
+files: headroom, range, stability and start-up at the worst corner with real loads, the logic's
+sequences, and the CPU time of the longest run. Each finding below came with its failing case,
+and the plan was fixed for every one of them. A second reading of the plan added cases S1 and S2.
 The last column names the test or run that covers the finding, and its result where it has run.
 
 .. list-table::
@@ -22,14 +23,14 @@ The last column names the test or run that covers the finding, and its result wh
      - While reset is asserted, T carries the thermometer code of WORD[17:12] with the MASH
        state at 0. The whole testbench presets the thermometer lines at the operating point
        with a digital source OR-ed with the logic, released once the logic drives the same code.
-     - whole prints VCTRL's drift over its window. At tt the whole circuit reads 203.2 Hz/LSB against 211.1 from fine_gain at COARSE 8 (3.8% apart), and VCTRL drifts 6.0 mV over the window (whole and fine_gain, tt, 2026-12-20).
+     - whole prints VCTRL's drift over its window. At tt the whole circuit reads 206.4 Hz/LSB against 205.8 from fine_gain at COARSE 8, and VCTRL drifts -1.2 mV over the window (CI run of 55c545a, 2026-12-20).
    * - R2
      - Every stimulus of the core is common mode, so a short run never starts the differential
        mode, or measures a growing envelope. Amplitude moves f by about 1 MHz.
      - serious
      - Every core transient is kicked differentially, and frequency is measured only once the
        envelope moves less than 0.2% over 10 ns, in the same window for compared runs.
-     - The command benches refuse an unsettled envelope. Pushing at tt rerun with the window 10 ns later and the kick halved read 7.70 against 7.74 MHz/V, 0.04 MHz/V apart (pushing, tt, scratch copy, 2026-12-20).
+     - The command benches refuse an unsettled envelope, and the whole testbench reports no frequency from one. Pushing at tt rerun with the window 10 ns later and the kick halved read 7.70 against 7.74 MHz/V, 0.04 MHz/V apart (pushing, tt, scratch copy, 2026-12-20).
    * - R3
      - With loop gain 0.9 the kick decays, its tiny final amplitude is reached at once and
        startup read 0.5 ns.
@@ -42,7 +43,7 @@ The last column names the test or run that covers the finding, and its result wh
      - serious
      - The buffer is AC-coupled through cap_cmim and its gates are biased from VBG through
        rppd, about 0.25 V above the tank's common mode.
-     - buffer prints the tail's VDS minus VDSAT and the output pole. Tail headroom 110 to 130 mV, output pole 4.5 to 5.4 GHz, swing 438 to 498 mV over the four corners (buffer, 2026-12-20).
+     - buffer prints the tail's VDS minus VDSAT and the output pole. Tail headroom 110 to 130 mV, output pole 4.5 to 5.4 GHz, swing 437 to 498 mV over the four corners (CI run of 55c545a, 2026-12-20).
    * - R5
      - The tank amplitude was taken as (4/pi) I Rp. An NMOS-only pair gives (2/pi) I Rp.
      - serious (budgets)
@@ -55,14 +56,14 @@ The last column names the test or run that covers the finding, and its result wh
      - serious
      - Tail raised to about 5.5 mA, for gm Rp / 2 of 2 or more at ss_hot at the
        highest-capacitance code. Buffer trimmed to 1.2 mA.
-     - startup at COARSE 15 prints the pair's gm. Start-up at COARSE 15 takes 12.3 ns at tt and 15.4 ns at ss_hot, with the pair's gm at 50.4 and 46.6 mS (startup, 2026-12-20).
+     - startup at COARSE 15 prints the pair's gm. Start-up at COARSE 15 takes 10.1 to 15.4 ns over the four corners, the longest at ss_hot with the pair's gm at 46.6 mS (CI run of 55c545a, 2026-12-20).
    * - R7
      - A core transient that carries the 64 units and the biquad takes about 54 s, so coverage
        alone would run past 30 minutes a corner.
      - serious
      - Operating points of the DAC and filter give VCTRL, and short transients of bias, core,
        coil and buffer take it from a source through the biquad's output impedance.
-     - pushing, coverage and fine_gain are command benches built that way. One core transient takes 7.3 s at ss_hot, and coverage runs its 48 in 6.8 min at tt. The whole circuit takes 21 min at tt with its two words side by side (2026-12-20).
+     - pushing, coverage and fine_gain are command benches built that way. One core transient takes 7.3 s at ss_hot, and coverage runs its 48 in 6.8 min at tt. The whole circuit takes 21 min at tt with its two words side by side, and CI took 29.2 min on 8 cores (CI run of 55c545a, 2026-12-20).
    * - R8
      - Add, clamp and decode after the y register take about 3.3 ns at the slow corner with
        the derate, against 2.22 ns.
@@ -77,13 +78,13 @@ The last column names the test or run that covers the finding, and its result wh
      - DC coupling kept, the device sized for the depletion slope, the tank's capacitance
        budget rebuilt from the first C-V run.
      - C-V run at tt, ss_hot and ff_cold (doc/varactor_cv.png). coverage prints whether f rises
-       over levels 1, 32 and 62. The control range stays on the falling side of the C-V at tt, ss_hot and ff_cold, and coverage reads f rising over levels 1, 32 and 62 for every code at tt (2026-12-20).
+       over levels 1, 32 and 62. The control range stays on the falling side of the C-V at tt, ss_hot and ff_cold, and coverage reads f rising over levels 1, 32 and 62 for every code at all four corners (CI run of 55c545a, 2026-12-20).
    * - R10
      - PMOS bias diodes fed by plain NMOS mirrors let VDD into VCTRL, 28 to 48 dB at 1 MHz.
      - serious
      - NMOS legs that feed PMOS diodes are cascoded, and every bias line is bypassed to its
        own rail.
-     - psrr from DC to 10 MHz. pushing prints dVCTRL/dVDD. RESULT_PSRR
+     - psrr from DC to 10 MHz. pushing prints dVCTRL/dVDD. psrr reads 51.3, 42.4, 48.1 and 54.3 dB at tt, ss_hot, ss_cold and ff_cold, and pushing prints dVCTRL/dVDD of 3.2 to 6.2 mV/V (CI run of 55c545a, 2026-12-20).
    * - R11
      - A single-ended gm cell's output needs about 0.1 V, so VCTRL floored near 40 mV and the
        low levels were halved.
@@ -95,7 +96,7 @@ The last column names the test or run that covers the finding, and its result wh
        typical and the varactor has less room.
      - minor
      - Budget noted.
-     - fine_gain at every corner. Fine gain reads 131.5 Hz/LSB at ff_cold and 333.6 at ss_hot, outside 150 to 300. The row is pending (fine_gain, 2026-12-20).
+     - fine_gain at every corner. Fine gain reads 128.1 Hz/LSB at ff_cold and 327.0 at ss_hot, outside 150 to 300. The row is pending (CI run of 55c545a, 2026-12-20).
    * - R13
      - At 0.4 mA the biquad's gm cells give 14.5 nV/rtHz against 10 budgeted.
      - minor
@@ -117,3 +118,17 @@ The last column names the test or run that covers the finding, and its result wh
        small and odd fractions such as 9/4096, over the whole 8192-clock sequence. LSB dither
        is added to the MASH if the limit is then missed.
      - The model is not built yet; the rule stands in its pending row.
+
+Changes since the review
+------------------------
+
+Two changes to the plan came out of the first circuits and have not had the same review yet.
+
+The core's tank common mode is no longer the pair's VGS alone. In oscillation the tank sat about
+0.1 V below the pair's static VGS, and with its swing the varactors reached their C-V minimum near
+VCTRL 0.4 V, so a 66 Ohm rppd now lifts the pair's common source by about 0.36 V. The tank then
+sits near 0.8 V at tt, which costs the tail its headroom at the slow corners, and the common mode
+follows the tail current. Both the tail's finger and the VBT bypass were changed for it.
+
+The d_cosim wrapper of the logic has one input vector and two 32-bit output vectors, because
+d_cosim reads bits 32 and up of a wider output port back as bits 0 to 31.

@@ -25,7 +25,35 @@ IREF --> dco_bias --> VBP VBPC VBF VBT VBB VBG VREF             |  (AC-coupled)
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 55c545a
+(2026-12-20), which ran `signoff run` on every corner and, for the DAC, 8 mismatch samples. No
+block is drawn yet, so the rows that the specification holds on the extracted core are judged on
+the schematic. Worst means the corner nearest the limit.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| pushing | at most 35 MHz/V | 9.35 MHz/V | ss_hot | met, schematic |
+| pushing_stretch | at most 15 MHz/V | 9.35 MHz/V | ss_hot | met, schematic (stretch) |
+| psrr | at least 40 dB at 1 MHz | 42.4 dB | ss_hot | met, schematic |
+| coverage | at least 0 MHz | 46.1 MHz | ff_cold | met, schematic |
+| fine_gain | 150 to 300 Hz/LSB | 327.0 and 128.1 Hz/LSB | ss_hot, ff_cold | missed, pending |
+| monotonic | at least 0.001 mV | 4.48 mV | ff_cold | met, schematic |
+| monotonic_mismatch | at least 0.001 mV | 4.68 mV | tt, sample 6 | met, schematic |
+| phase_noise | at most -108 dBc/Hz | not measured | | pending, the model is not built |
+| phase_noise_stretch | at most -115 dBc/Hz | not measured | | stretch |
+| supply_current | 1 to 9 mA | 7.33 mA | tt | met, schematic |
+| buffer_swing | at least 300 mV | 437 mV | ff_cold | met, schematic |
+| function_typ | 150 to 300 Hz/LSB | 206.4 Hz/LSB | tt | met, transistors and logic |
+| function_corners | at least 300 mV | 432 mV | ff_cold | met, transistors and logic |
+| startup | at most 20 ns | 15.4 ns | ss_hot | met, schematic |
+| filter_stability | 0 to 20% | 2.3% | ff_cold | met, schematic |
+| model_agreement | at most 10% | not measured | | pending, the model is not built |
+| logic_bench, logic_reset | 0 | not measured | | pending, not signoff benches yet |
+| logic_route, logic_slack | 0, at least 0 ns | not measured | | pending, the flow is not built |
+
+The fine gain spreads with the varactor's depletion slope, which is 1.3 times typical at 105 C and
+about 0.75 times at -40 C. The full list of what is open, with its reasons, is `signoff/pending`,
+and `make test` prints it.
 
 ## Using it
 
@@ -44,7 +72,9 @@ project needs and then runs the same command.
 
     make test
 
-WALL_TIMES
+Measured on this machine (2026-12-20): `make typ` took 18.9 min at tt on one thread, one core
+transient (bias, core, coil and buffer, 35 ns) takes 7.3 s at ss_hot, and `.ci/run` took 29.2 min
+on 8 cores. The whole testbench dominates CI, because each of its words takes about 20 min.
 
 | Target | What it does |
 |---|---|
