@@ -26,7 +26,9 @@ IREF --> dco_bias --> VBP VBPC VBF VBT VBB VBG VREF             |  (AC-coupled)
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 55c545a
-(2026-12-20), which ran `signoff run` on every corner and, for the DAC, 8 mismatch samples. No
+(2026-12-20), which ran `signoff run` on every corner and, for the DAC, 8 mismatch samples. A
+second clean-clone run on c1e44a6, which only changed how the whole testbench checks its
+envelope, gave the same figures. No
 block is drawn yet, so the rows that the specification holds on the extracted core are judged on
 the schematic. Worst means the corner nearest the limit.
 
@@ -74,7 +76,7 @@ project needs and then runs the same command.
 
 Measured on this machine (2026-12-20): `make typ` took 18.9 min at tt on one thread, one core
 transient (bias, core, coil and buffer, 35 ns) takes 7.3 s at ss_hot, and `.ci/run` took 29.2 min
-on 8 cores. The whole testbench dominates CI, because each of its words takes about 20 min.
+and 27.9 min on 8 cores. The whole testbench dominates CI, because each of its words takes about 20 min.
 
 | Target | What it does |
 |---|---|
