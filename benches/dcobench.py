@@ -72,6 +72,16 @@ def envelope_change(time, wave, span=10e-9):
     return abs(amplitudes[-1] - amplitudes[earlier]) / amplitudes[-1], amplitudes[-1]
 
 
+def time_mean(time, wave, start, stop):
+    """Mean of a waveform over [start, stop], weighted by time."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise BenchError("too few points in an averaging span")
+    return np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
 def averaged_envelope_change(time, wave, average, span=10e-9):
     """Relative change of the mean |wave| over the last `average` seconds against the same mean
     `span` earlier. Averaging over whole dither periods keeps the modulator's own ripple out."""
@@ -80,15 +90,8 @@ def averaged_envelope_change(time, wave, average, span=10e-9):
     stop = time[-1]
     if stop - time[0] < average + span:
         raise BenchError(f"waveform shorter than {(average + span) * 1e9:.1f} ns")
-
-    def mean(first, last):
-        inside = (time >= first) & (time <= last)
-        if np.count_nonzero(inside) < 4:
-            raise BenchError("too few points in an averaging span")
-        return np.trapezoid(magnitude[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-    late = mean(stop - average, stop)
-    return abs(late - mean(stop - average - span, stop - span)) / late
+    late = time_mean(time, magnitude, stop - average, stop)
+    return abs(late - time_mean(time, magnitude, stop - average - span, stop - span)) / late
 
 
 # running ngspice
@@ -121,8 +124,7 @@ def spiceinit(folder):
 
 
 def run_deck(corner, name, body, minutes=10, operating_point=False):
-    """Writes NAME.sp beside the corner's header and netlist, runs it, returns the log text.
-    A deck whose figures are operating points refuses ngspice's fall-back to a transient one."""
+    """Writes NAME.sp beside the corner's header and netlist, runs it, returns the log text."""
     folder = corner.folder
     spiceinit(folder)
     includes = [f".include {corner.header}", f".include {corner.netlist}"]
@@ -137,15 +139,21 @@ def run_deck(corner, name, body, minutes=10, operating_point=False):
         raise BenchError(f"{name}: ngspice ran past {minutes} min") from error
     text = result.stdout + result.stderr
     log.write_text(text)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    check_log(name, result.returncode, text, log, operating_point)
+    return text
+
+
+def check_log(name, code, text, log, operating_point=False):
+    """Fails a run that ngspice ended badly or that printed an error. A deck whose figures are
+    operating points also refuses ngspice's fall-back to a transient one."""
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exit {code}, see {log}")
     bad_words = ["Error", "error:", "Timestep too small", "simulation(s) aborted"]
     if operating_point:
         bad_words += ["Transient op started", "singular matrix"]
     for bad in bad_words:
         if bad in text:
             raise BenchError(f"{name}: '{bad}' in {log}")
-    return text
 
 
 def read_values(text, names):

@@ -39,17 +39,19 @@ def run_words(corner, words, coarse, minutes=45):
         log = open(folder / "whole.log", "w")
         runs.append((folder, log, subprocess.Popen(["ngspice", "-b", "whole.sp"], cwd=folder,
                                                    stdout=log, stderr=subprocess.STDOUT)))
-    for folder, log, process in runs:
-        try:
-            code = process.wait(timeout=60 * minutes)
-        except subprocess.TimeoutExpired:
-            for _, _, other in runs:
-                other.kill()
-            raise bench.BenchError(f"{folder.name}: ngspice ran past {minutes} min")
-        log.close()
-        text = (folder / "whole.log").read_text()
-        if code != 0 or "Timestep too small" in text or "simulation(s) aborted" in text:
-            raise bench.BenchError(f"{folder.name}: ngspice failed, see {folder / 'whole.log'}")
+    try:
+        for folder, log, process in runs:
+            try:
+                code = process.wait(timeout=60 * minutes)
+            except subprocess.TimeoutExpired:
+                raise bench.BenchError(f"{folder.name}: ngspice ran past {minutes} min") from None
+            log.close()
+            bench.check_log(folder.name, code, (folder / "whole.log").read_text(), folder / "whole.log")
+    finally:
+        for _, log, process in runs:
+            if process.poll() is None:
+                process.kill()
+            log.close()
     return [figures(folder / "whole.txt") for folder, _, _ in runs]
 
 
@@ -61,13 +63,6 @@ def load(path):
     if time[-1] < STOP * 0.999:
         raise bench.BenchError(f"{path}: run ended at {time[-1] * 1e9:.1f} ns")
     return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-
-
-def mean_over(time, wave, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise bench.BenchError("no points in an averaging span")
-    return np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
 def figures(path):
@@ -82,10 +77,10 @@ def figures(path):
         "swing": out_amplitudes.mean(),
         "amplitude": tank_amplitudes.mean(),
         "envelope": bench.averaged_envelope_change(time, tank, 8 * MODULATOR_CYCLE),
-        "idd": mean_over(time, isup, 0, STOP),
-        "vctrl": mean_over(time, vctrl, start, STOP),
-        "drift": mean_over(time, vctrl, STOP - MODULATOR_CYCLE, STOP)
-        - mean_over(time, vctrl, start, start + MODULATOR_CYCLE),
+        "idd": bench.time_mean(time, isup, 0, STOP),
+        "vctrl": bench.time_mean(time, vctrl, start, STOP),
+        "drift": bench.time_mean(time, vctrl, STOP - MODULATOR_CYCLE, STOP)
+        - bench.time_mean(time, vctrl, start, start + MODULATOR_CYCLE),
     }
 
 

@@ -129,3 +129,25 @@ def test_averaged_envelope_needs_enough_wave():
     time, wave = dithered(0.0, stop=20e-9)
     with pytest.raises(bench.BenchError):
         bench.averaged_envelope_change(time, wave, 8 / 450e6)
+
+
+def test_time_mean_known_answers():
+    time = np.linspace(0, 1e-6, 1001)
+    assert bench.time_mean(time, 2 * time / 1e-6, 0, 1e-6) == pytest.approx(1.0)
+    assert bench.time_mean(time, np.ones_like(time), 0.5e-6, 1e-6) == pytest.approx(1.0)
+    with pytest.raises(bench.BenchError):
+        bench.time_mean(time, time, 2e-6, 3e-6)
+
+
+@pytest.mark.parametrize("text, operating_point", [
+    ("Error: unknown subckt", False), ("doAnalyses: Timestep too small", False),
+    ("Note: Transient op started", True), ("Warning: singular matrix:  check node x", True)])
+def test_check_log_refuses_a_bad_run(tmp_path, text, operating_point):
+    with pytest.raises(bench.BenchError):
+        bench.check_log("run", 0, text, tmp_path / "run.log", operating_point)
+
+
+def test_check_log_passes_a_clean_run_and_refuses_an_exit_code(tmp_path):
+    bench.check_log("run", 0, "Note: Transient op started", tmp_path / "run.log")
+    with pytest.raises(bench.BenchError):
+        bench.check_log("run", 1, "", tmp_path / "run.log")
