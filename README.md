@@ -28,7 +28,8 @@ IREF --> dco_bias --> VBP VBPC VBF VBT VBB VBG VREF             |  (AC-coupled)
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 55c545a
 (2026-12-20), which ran `signoff run` on every corner and, for the DAC, 8 mismatch samples. A
 second clean-clone run on c1e44a6, which only changed how the whole testbench checks its
-envelope, gave the same figures. No
+envelope, gave the same figures, and so did a third on f8cf6f4, which only merged two helpers of
+the testbenches. No
 block is drawn yet, so the rows that the specification holds on the extracted core are judged on
 the schematic. Worst means the corner nearest the limit.
 
