@@ -3,14 +3,16 @@ SHELL := /bin/bash
 CONFIG := signoff/gainslope_dco.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_hot,ss_cold,ff_cold
+CROSSED := x_ss_bcs,x_ff_wcs,x_ff_hot_lowv,x_ss_cold_highv
 WORD ?= 131072
 COARSE ?= 8
 
-.PHONY: all typ corners core model datasheet test unit signoff pending clean check-word
+.PHONY: all typ corners crossed cv core model datasheet test unit signoff pending clean check-word
 
 all: logic
 
 include rtl/logic.mk
+include layout/core.mk
 
 # whole DCO at tt for one word
 check-word:
@@ -20,19 +22,39 @@ typ: check-word
 	$(MAKE) --no-print-directory logic
 	signoff sim $(CONFIG) typ --corner tt --at word=$(WORD) --at coarse=$(COARSE)
 
-# every bench at every corner, with the DAC units' mismatch
+# every bench at every corner, with mismatch of the DAC units and of the VBV reference
 corners: logic
-	signoff sim $(CONFIG) whole pushing psrr coverage fine_gain dac_levels biquad startup buffer --corner $(CORNERS)
-	signoff sim $(CONFIG) dac_levels --corner tt --samples 8
+	signoff sim $(CONFIG) whole pushing psrr coverage fine_gain dac_levels biquad startup buffer vbv_ref vctrl_noise --corner $(CORNERS)
+	signoff sim $(CONFIG) dac_levels vbv_ref fine_gain --corner tt --samples 8
 
-core model datasheet:
+# each block's shortest testbench at the crossed corners, outside CI
+crossed:
+	signoff sim signoff/crossed/crossed.toml vbv_ref dac_levels biquad psrr fine_gain startup buffer --corner $(CROSSED)
+
+# gain against VGB at every corner, and its plot
+cv:
+	signoff sim $(CONFIG) kv_sweep --corner $(CORNERS)
+	python3 doc/plot_varactor_cv.py build/signoff/gainslope_dco.sim.kv_sweep/spec/kv_sweep
+
+# the drawn core: DRC, LVS, extraction and its own row
+core:
+	$(MAKE) --no-print-directory core-netlist
+	signoff run signoff/dco_core.toml
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: logic
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+# The configurations run side by side, each into its own log, printed when all have ended.
+signoff: logic core-netlist
+	@mkdir -p build; status=0; pids=(); \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids+=($$!); \
+	done; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

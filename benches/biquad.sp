@@ -16,12 +16,20 @@ xdac vdd 0 vbp vbpc
 xload vdd 0 vbp vbpc dacout dump dac_load
 xfilter vdd 0 vbf dacout vctrl biquad
 
-* varactor pair of dco_core as the load on vctrl, gates at the tank's common mode (0.8 V at tt)
-* A biased core would start to oscillate within the run, and its 1.8 GHz would set the time
-* step of the whole transient.
-xvarp vctrl tank vctrl vctrl sg13_lv_pmos w=1630u l=0.5u ng=815
-xvarn vctrl tank vctrl vctrl sg13_lv_pmos w=1630u l=0.5u ng=815
-vtank tank 0 0.8
+* varactor pair of dco_core as the load on vctrl
+* Each gate takes the tank through its coupling capacitor and VBV through its 200k, as in the
+* core. The tank is a 25 Ohm source at its common mode, because a biased core would start to
+* oscillate and its 1.8 GHz would set the time step of the whole transient.
+xvarp vctrl gp vctrl vctrl sg13_lv_pmos w=1630u l=0.5u ng=815
+xvarn vctrl gn vctrl vctrl sg13_lv_pmos w=1630u l=0.5u ng=815
+xccp tank gp cap_cmim w=68u l=68u m=4
+xccn tank gn cap_cmim w=68u l=68u m=4
+xrvp gp vbv 0 rppd w=0.5u l=380u
+xrvn gn vbv 0 rppd w=0.5u l=380u
+vtank tanks 0 0.55
+rtank tanks tank 25
+vvbv vbvs 0 0.93
+rvbv vbvs vbv 1k
 
 * thermometer code, level 31, then lines 31 and 32 rise at 100 ns with 50 ps edges, each
 * through 1k
@@ -161,7 +169,7 @@ let initial = v(vctrl)[0]
 let npoints = length(v(vctrl))
 let final = v(vctrl)[npoints - 1]
 let step = final - initial
-if step > 5m
+if step > 2m
   let peak = vecmax(v(vctrl))
   let overshoot = 100 * (peak - final) / step
   * last sample more than 1% of the step away from the final value

@@ -207,6 +207,7 @@ if nlevels = 513 & ninject = 701
   let l0 = level_vctrl[0] * 1000
   let l32 = level_vctrl[32] * 1000
   let l64 = level_vctrl[64] * 1000
+  let s32 = (level_vctrl[33] - level_vctrl[32]) * 1000
   let o0 = (level_vctrl[0] - level_vdac[0]) * 1000
   let o1 = (level_vctrl[1] - level_vdac[1]) * 1000
   let o62 = (level_vctrl[62] - level_vdac[62]) * 1000
@@ -215,6 +216,7 @@ if nlevels = 513 & ninject = 701
   echo "vctrl_level0_mv = $&l0"
   echo "vctrl_level32_mv = $&l32"
   echo "vctrl_level64_mv = $&l64"
+  echo "step_l32_mv = $&s32"
   echo "offset_l0_mv = $&o0"
   echo "offset_l1_mv = $&o1"
   echo "offset_l62_mv = $&o62"

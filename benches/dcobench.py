@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -83,15 +84,24 @@ def time_mean(time, wave, start, stop):
 
 
 def averaged_envelope_change(time, wave, average, span=10e-9):
-    """Relative change of the mean |wave| over the last `average` seconds against the same mean
-    `span` earlier. Averaging over whole dither periods keeps the modulator's own ripple out."""
+    """Relative change of the mean cycle amplitude over the last `average` seconds against the
+    same mean `span` earlier. Averaging over whole dither periods keeps the modulator's own ripple
+    out, and whole tank cycles keep the tank's phase against the window out."""
     time = np.asarray(time, dtype=float)
-    magnitude = np.abs(np.asarray(wave, dtype=float))
     stop = time[-1]
     if stop - time[0] < average + span:
         raise BenchError(f"waveform shorter than {(average + span) * 1e9:.1f} ns")
-    late = time_mean(time, magnitude, stop - average, stop)
-    return abs(late - time_mean(time, magnitude, stop - average - span, stop - span)) / late
+    starts, amplitudes = cycle_amplitudes(time, wave)
+
+    def mean_over(end):
+        inside = (starts >= end - average) & (starts < end)
+        if np.count_nonzero(inside) < 4:
+            raise BenchError("too few cycles in an averaging span")
+        return amplitudes[inside].mean()
+
+    # the last cycle's start lies within a period of the end
+    late = mean_over(starts[-1])
+    return abs(late - mean_over(starts[-1] - span)) / late
 
 
 # running ngspice
@@ -148,7 +158,8 @@ def check_log(name, code, text, log, operating_point=False):
     operating points also refuses ngspice's fall-back to a transient one."""
     if code != 0:
         raise BenchError(f"{name}: ngspice exit {code}, see {log}")
-    bad_words = ["Error", "error:", "Timestep too small", "simulation(s) aborted"]
+    bad_words = ["Error", "error:", "Timestep too small", "simulation(s) aborted",
+                 "Cannot open shared library", "failed to load"]
     if operating_point:
         bad_words += ["Transient op started", "singular matrix"]
     for bad in bad_words:
@@ -171,10 +182,16 @@ def read_values(text, names):
 
 
 def read_wave(path):
+    return read_waves(path, 1)
+
+
+def read_waves(path, count):
+    """Time and `count` waveforms from an ngspice wrdata file, which repeats the time column
+    before every waveform."""
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 2 or data.shape[0] < 10:
-        raise BenchError(f"{path}: no waveform")
-    return data[:, 0], data[:, 1]
+    if data.ndim != 2 or data.shape[1] != 2 * count or data.shape[0] < 10:
+        raise BenchError(f"{path}: expected {count} waveforms")
+    return (data[:, 0],) + tuple(data[:, 2 * k + 1] for k in range(count))
 
 
 # the two measurements
@@ -184,25 +201,47 @@ def level_sources(level):
         f".param level={level}"
 
 
-def control_voltages(corner, points):
-    """VCTRL at each (level, vdd) from operating points of bias, DAC, load and filter."""
+@dataclass
+class Point:
+    """A DAC level at a supply, with the control voltage and VBV that its operating point gives,
+    and the DAC output and the biquad's integrator node there."""
+    level: int
+    vdd: float
+    vctrl: float
+    vbv: float
+    dacout: float = None
+    integrator: float = None
+
+
+def control_points(corner, points):
+    """VCTRL and VBV at each (level, vdd) from operating points of the bias, VBV reference, DAC,
+    load and filter."""
     tnodes = " ".join(f"t{i}" for i in range(LEVELS))
     lines = [level_sources(points[0][0]),
              "vsup vdd 0 {vdd}",
              "iref vdd iref 10u",
              "xbias vdd 0 iref vbp vbpc vbf vbt vbb vbg vref dco_bias",
+             "xvbv vdd 0 vbv vbv_ref",
              f"xdac vdd 0 vbp vbpc {tnodes} dacout dump dac_array",
              "xload vdd 0 vbp vbpc dacout dump dac_load",
              "xfilter vdd 0 vbf dacout vctrl biquad",
-             "xwires 0 vbp vbpc vbf vbt vbb vbg vref dacout dump vctrl 0 0 0 0 0 gainslope_wires",
+             "xwires 0 vbp vbpc vbf vbt vbb vbg vref vbv dacout dump vctrl 0 0 gainslope_wires",
+             # Plain Newton never converges here, and at ss_hot its first step can stop on a
+             # singular matrix at an rppd's inner node, so every point starts with gmin stepping.
+             ".options noopiter",
              ".control"]
     for index, (level, vdd) in enumerate(points):
         lines += [f"alterparam level={level}", f"alterparam vdd={vdd}", "reset", "op",
-                  f"let result = v(vctrl)", f"echo key: vctrl{index} $&result"]
+                  "let result = v(vctrl)", f"echo key: vctrl{index} $&result",
+                  "let result = v(vbv)", f"echo key: vbv{index} $&result",
+                  "let result = v(dacout)", f"echo key: dacout{index} $&result",
+                  "let result = v(xfilter.v1)", f"echo key: integrator{index} $&result"]
     lines += [".endc"]
     text = run_deck(corner, "control", "\n".join(lines), operating_point=True)
-    values = read_values(text, [f"vctrl{i}" for i in range(len(points))])
-    return [values[f"vctrl{i}"] for i in range(len(points))]
+    kinds = ("vctrl", "vbv", "dacout", "integrator")
+    values = read_values(text, [f"{kind}{i}" for i in range(len(points)) for kind in kinds])
+    return [Point(level, vdd, *(values[f"{kind}{i}"] for kind in kinds))
+            for i, (level, vdd) in enumerate(points)]
 
 
 @dataclass
@@ -210,6 +249,9 @@ class Tone:
     frequency: float
     amplitude: float
     settle: float
+    swing: float
+    gate_error: float
+    gate_offset: float
 
 
 # Trapezoidal steps of 10 ps read about 2 MHz below gear at 1 ps, as gear at 5 ps does, in half
@@ -217,51 +259,118 @@ class Tone:
 CORE_STOPS_NS = (35, 60, 100)
 WINDOW_NS = 20
 STEP_PS = 10
+CORE_RUNS = 6
+
+# The varactor gates sit behind 28 pF and 200 kOhm, a pole near 25 kHz, so in a short run they
+# keep the charge that the operating point gave them and follow the tank's common mode down as
+# the oscillation grows. In silicon they settle back on VBV. Each run therefore starts its gates
+# at VBV plus an offset, and a run whose gates' mean over the window misses VBV is repeated with
+# the offset corrected by a secant step. One mV on the gates moves f by about 0.12 MHz, a seventh
+# of a DAC level, so runs that are compared aim at GATE_TARGET; none is reported past
+# GATE_TOLERANCE.
+GATE_TARGET = 0.3e-3
+GATE_TOLERANCE = 3e-3
+GATE_OFFSET_GUESS = 0.1
+_gate_state = {"offset": GATE_OFFSET_GUESS, "slope": 1.0}
 
 
-def core_transient_once(corner, name, vctrl, vdd, coarse, stop_ns, window_ns=WINDOW_NS):
-    """Frequency and amplitude of the core with bias, coil and buffer at a given VCTRL and supply.
-    A 2.3 pC differential kick puts about 0.3 V on the tank at once, near the settled amplitude,
-    so the envelope settles within the first 15 ns."""
+def coarse_sources(coarse, vdd):
+    return "\n".join(f"vc{bit} c{bit}_src 0 {vdd * ((coarse >> bit) & 1)}\nrc{bit} c{bit}_src c{bit} 1k"
+                     for bit in range(4))
+
+
+def core_circuit(point, coarse, control=None):
+    """Bias, VBV reference, core, coil and buffer with its loads, VCTRL from a source unless
+    other lines drive it."""
     bits = " ".join(f"c{bit}" for bit in range(4))
-    sources = "\n".join(f"vc{bit} c{bit}_src 0 {vdd * ((coarse >> bit) & 1)}\nrc{bit} c{bit}_src c{bit} 1k"
-                        for bit in range(4))
-    wave = corner.folder / f"{name}.txt"
-    body = f"""{sources}
-vsup vdd 0 {vdd}
+    if control is None:
+        control = f"vctrlsrc vset 0 {point.vctrl}\nrctrl vset vctrl {CONTROL_SOURCE_OHM}"
+    return f"""{coarse_sources(coarse, point.vdd)}
+vsup vdd 0 {point.vdd}
 iref 0 iref 10u
-vctrlsrc vset 0 {vctrl}
-rctrl vset vctrl {CONTROL_SOURCE_OHM}
+{control}
 xbias vdd 0 iref vbp vbpc vbf vbt vbb vbg vref dco_bias
-xcore vdd 0 vbt vctrl vref {bits} tp tn ct dco_core
+xvbv vdd 0 vbv vbv_ref
+xcore vdd 0 vbt vbv vctrl vref {bits} tp tn ct dco_core
 xcoil tp tn ct coil
 xbuffer vdd 0 vbb vbg tp tn outp outn cml_buf
-xwires 0 vbp vbpc vbf vbt vbb vbg vref 0 0 vctrl tp tn ct outp outn gainslope_wires
+xwires 0 vbp vbpc vbf vbt vbb vbg vref vbv 0 0 vctrl outp outn gainslope_wires
 cloadp outp 0 50f
-cloadn outn 0 50f
+cloadn outn 0 50f"""
+
+
+def gate_presets(point, offset, top=""):
+    """Initial conditions for the varactor gates, with VBV held at its own operating point so that
+    the gates' preset draws no current from the reference."""
+    gate = point.vbv + offset
+    return (f".ic v({top}xcore.gp)={gate:.6f} v({top}xcore.gn)={gate:.6f}\n"
+            f".ic v({top}vbv)={point.vbv:.6f}")
+
+
+def core_transient_once(corner, name, point, coarse, stop_ns, offset, window_ns=WINDOW_NS):
+    """Frequency, amplitudes and gate bias of the core with bias, coil and buffer at a given VCTRL
+    and supply. A 2.3 pC differential kick puts about 0.3 V on the tank at once, near the settled
+    amplitude, so the envelope settles within the first 15 ns."""
+    wave = corner.folder / f"{name}.txt"
+    body = f"""{core_circuit(point, coarse)}
 ikick tp tn pwl(0 0 0.1n 0 0.2n 23m 0.3n 0)
 rkick tp tn 100k
+{gate_presets(point, offset)}
 .options method=trap
 .control
-save tp tn
+save tp tn outp outn xcore.gp xcore.gn vbv
 tran {STEP_PS}p {stop_ns}n {stop_ns - window_ns}n {STEP_PS}p
 let diff = v(tp) - v(tn)
-wrdata {wave} diff
+let out = v(outp) - v(outn)
+wrdata {wave} diff out v(xcore.gp) v(xcore.gn) v(vbv)
 .endc"""
     run_deck(corner, name, body)
-    time, diff = read_wave(wave)
+    time, diff, out, gate_p, gate_n, vbv = read_waves(wave, 5)
     change, amplitude = envelope_change(time, diff)
-    return Tone(frequency(time, diff, time[0], time[-1]), amplitude, change)
+    _, swings = cycle_amplitudes(time, out)
+    # whole cycles only, because each gate carries most of the tank's swing
+    crossings = rising_crossings(time, diff)
+    first, last = crossings[0], crossings[-1]
+    reference = time_mean(time, vbv, first, last)
+    errors = [time_mean(time, gate, first, last) - reference for gate in (gate_p, gate_n)]
+    return Tone(frequency(time, diff, time[0], time[-1]), amplitude, change, swings[-1],
+                max(errors, key=abs), offset)
 
 
-def core_transient(corner, name, vctrl, vdd, coarse):
-    """A core transient measured once its envelope moves less than 0.2% over 10 ns. A run that
-    has not settled is repeated longer, twice at most."""
-    for stop_ns in CORE_STOPS_NS:
-        tone = core_transient_once(corner, name, vctrl, vdd, coarse, stop_ns)
+def core_transient(corner, name, point, coarse):
+    """A core transient measured once its envelope moves less than 0.2% over 10 ns and its gates'
+    mean lies within GATE_TARGET of VBV. A run that misses either is repeated, longer or with the
+    gates' preset corrected, CORE_RUNS times at most; past that, a run within GATE_TOLERANCE
+    still counts."""
+    stops = iter(CORE_STOPS_NS)
+    stop_ns = next(stops)
+    offset = _gate_state["offset"]
+    previous = None
+    for _ in range(CORE_RUNS):
+        tone = core_transient_once(corner, name, point, coarse, stop_ns, offset)
+        print(f"{name}: {stop_ns} ns, gates preset {offset * 1e3:+.2f} mV, their mean "
+              f"{tone.gate_error * 1e3:+.2f} mV from VBV, envelope {tone.settle * 100:.2f}% "
+              f"over 10 ns, {tone.frequency / 1e9:.5f} GHz", file=sys.stderr)
+        if previous is not None and previous.gate_offset != offset:
+            slope = (tone.gate_error - previous.gate_error) / (offset - previous.gate_offset)
+            if 0.2 < slope < 5:
+                _gate_state["slope"] = slope
+        previous = tone
+        if abs(tone.gate_error) > GATE_TARGET:
+            offset -= tone.gate_error / _gate_state["slope"]
+            continue
+        _gate_state["offset"] = offset
         if tone.settle <= 0.002:
             return tone
-    raise BenchError(f"{name}: envelope still moved {100 * tone.settle:.2f}% over 10 ns at {stop_ns} ns")
+        stop_ns = next(stops, None)
+        if stop_ns is None:
+            break
+    if tone.settle <= 0.002 and abs(tone.gate_error) <= GATE_TOLERANCE:
+        return tone
+    if abs(tone.gate_error) > GATE_TOLERANCE:
+        raise BenchError(f"{name}: the gates' mean still missed VBV by {tone.gate_error * 1e3:.1f} mV")
+    raise BenchError(f"{name}: envelope still moved {100 * tone.settle:.2f}% over 10 ns at "
+                     f"{stop_ns or CORE_STOPS_NS[-1]} ns")
 
 
 # coverage of the band
@@ -311,14 +420,14 @@ def least_overlap(spans):
 STEP_HZ = 22e6
 
 
-def nearest_coarse(corner, vctrl, vdd, target=1.8e9, first=8, runs=8):
-    """The coarse code whose frequency at this VCTRL lies nearest the target, by bracketing.
+def nearest_coarse(corner, point, target=1.8e9, first=8, runs=8):
+    """The coarse code whose frequency at this point lies nearest the target, by bracketing.
     Higher codes switch in more capacitance and run lower."""
     tones = {}
 
     def tone(code):
         if code not in tones:
-            tones[code] = core_transient(corner, f"coarse{code}", vctrl, vdd, code)
+            tones[code] = core_transient(corner, f"coarse{code}", point, code)
         return tones[code]
 
     code = first

@@ -152,12 +152,19 @@ vt63 ts63 0 0
 rt63 ts63 t63 1k
 
 .control
-save v(xtop.vctrl)
+save v(xtop.vctrl) v(xtop.vbv)
 op
 let vctrl_op = v(xtop.vctrl)
 echo "psrr: vctrl at level 32 is $&vctrl_op V"
+* a failed operating point would fall back to a transient one, so a level far off voids the run
+if (vctrl_op < 0.05) | (vctrl_op > 0.6)
+  echo "psrr: the operating point failed"
+  quit 1
+end
+
 ac dec 10 1 10meg
 let rejection = -db(v(xtop.vctrl))
+let rejection_vbv = -db(v(xtop.vbv))
 let npoints = length(rejection)
 if npoints = 71
   let dc = rejection[0]
@@ -166,6 +173,10 @@ if npoints = 71
   echo "rejection_db = $&at1meg"
   echo "rejection_dc_db = $&dc"
   echo "rejection_10meg_db = $&at10meg"
+  let vbv_dc = rejection_vbv[0]
+  let vbv_1meg = rejection_vbv[60]
+  echo "rejection_vbv_dc_db = $&vbv_dc"
+  echo "rejection_vbv_db = $&vbv_1meg"
 else
   echo "psrr: the AC sweep stopped early"
 end

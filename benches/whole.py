@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""The whole DCO with its logic from the operating point: words 24.5 and 40.5 at COARSE 8, or one
-word for make typ. Each word runs in its own folder, on one thread, beside the other."""
+"""The whole DCO with its logic from the operating point: words 24.5 and 40.5 at COARSE 8 at tt, word
+24.5 alone at the other corners, or one word for make typ. Each word runs in its own folder, on one
+thread, beside the other."""
 import os
 import subprocess
 import sys
@@ -18,24 +19,95 @@ WORDS = (24 * 4096 + 2048, 40 * 4096 + 2048)
 SETTLED = 0.002
 
 
-def deck(corner, word, coarse):
+def deck(corner, word, coarse, presets=""):
     harness = (bench.ROOT / "benches/logic_harness.inc").read_text().replace("$ROOT", str(bench.ROOT))
     circuit = (bench.ROOT / "benches/whole_circuit.inc").read_text()
     parts = [f"* whole DCO at {corner.name}, word {word}, COARSE {coarse}",
              f".include {corner.header}", f".include {corner.netlist}",
              f".include {bench.ROOT / 'design/dac_array.spice'}",
              f".include {bench.ROOT / 'design/gainslope_dco.spice'}",
-             harness, f".param word={word} coarse={coarse}", circuit, ".end"]
+             harness, f".param word={word} coarse={coarse}", circuit, presets, ".end"]
     return "\n".join(parts) + "\n"
 
 
-def run_words(corner, words, coarse, minutes=45):
+# The biquad, not a stiff source, holds VCTRL in the whole circuit. As the oscillation grows, the
+# varactors' charge moves with the swing and pulls VCTRL about 10 mV down within 10 ns, which the
+# filter would take most of a microsecond to restore. The run therefore presets VCTRL above its
+# operating point by that step, with the filter's integrator on its own operating point, and the
+# varactor gates as the core transients do. Both offsets come from short transients of the bias,
+# core, coil, buffer and biquad, whose input is held at the DAC's operating point.
+PRESET_RUNS = 8
+DAC_SOURCE_OHM = 500
+
+
+def filter_presets(point, gate_offset, control_offset, top=""):
+    return "\n".join([bench.gate_presets(point, gate_offset, top),
+                      f".ic v({top}vctrl)={point.vctrl + control_offset:.6f} "
+                      f"v({top}xfilter.v1)={point.integrator:.6f}"])
+
+
+def preset_transient(corner, name, point, coarse, gate_offset, control_offset):
+    wave = corner.folder / f"{name}.txt"
+    control = (f"vdac dacsrc 0 {point.dacout}\nrdac dacsrc dacout {DAC_SOURCE_OHM}\n"
+               "xfilter vdd 0 vbf dacout vctrl biquad")
+    body = f"""{bench.core_circuit(point, coarse, control)}
+ikick tp tn pwl(0 0 0.1n 0 0.2n 23m 0.3n 0)
+rkick tp tn 100k
+{filter_presets(point, gate_offset, control_offset)}
+.options method=trap
+.control
+save tp tn xcore.gp xcore.gn vbv vctrl
+tran {bench.STEP_PS}p 35n 15n {bench.STEP_PS}p
+let diff = v(tp) - v(tn)
+wrdata {wave} diff v(xcore.gp) v(xcore.gn) v(vbv) v(vctrl)
+.endc"""
+    bench.run_deck(corner, name, body)
+    time, diff, gate_p, gate_n, vbv, vctrl = bench.read_waves(wave, 5)
+    crossings = bench.rising_crossings(time, diff)
+    span = crossings[0], crossings[-1]
+    reference = bench.time_mean(time, vbv, *span)
+    gate_error = max((bench.time_mean(time, gate, *span) - reference for gate in (gate_p, gate_n)),
+                     key=abs)
+    return gate_error, bench.time_mean(time, vctrl, *span) - point.vctrl
+
+
+def presets(corner, words, coarse):
+    """The presets for each word, at the word's upper level and the same coarse code."""
+    points = bench.control_points(corner, [(word >> 12, corner.vdd) for word in words])
+    lines = []
+    for word, point in zip(words, points):
+        offsets = np.array([bench.GATE_OFFSET_GUESS, 0.0])
+        slopes = np.ones(2)
+        previous = None
+        for _ in range(PRESET_RUNS):
+            errors = np.array(preset_transient(corner, f"preset{word}", point, coarse, *offsets))
+            print(f"preset{word}: gates {offsets[0] * 1e3:+.2f} mV, VCTRL {offsets[1] * 1e3:+.2f} mV "
+                  f"give {errors[0] * 1e3:+.2f} and {errors[1] * 1e3:+.2f} mV", file=sys.stderr)
+            if np.all(np.abs(errors) <= bench.GATE_TARGET):
+                break
+            # secant steps, each offset against its own error
+            if previous is not None:
+                moved = offsets - previous[0]
+                with np.errstate(divide="ignore", invalid="ignore"):
+                    estimate = (errors - previous[1]) / moved
+                usable = (np.abs(moved) > 1e-5) & (estimate > 0.2) & (estimate < 5)
+                slopes[usable] = estimate[usable]
+            previous = offsets.copy(), errors
+            offsets = offsets - errors / slopes
+        else:
+            raise bench.BenchError(f"preset{word}: no presets within {bench.GATE_TARGET * 1e3:.1f} mV "
+                                   f"after {PRESET_RUNS} runs")
+        lines.append(filter_presets(point, *offsets, top="xdco."))
+    return lines
+
+
+def run_words(corner, words, coarse, presets, minutes=45):
     runs = []
-    for index, word in enumerate(words):
+    for index, (word, preset) in enumerate(zip(words, presets)):
         folder = corner.folder / f"word{index}"
         folder.mkdir(exist_ok=True)
         bench.spiceinit(folder)
-        (folder / "whole.sp").write_text(deck(corner, word, coarse))
+        (folder / "whole.sp").write_text(deck(corner, word, coarse, preset))
         log = open(folder / "whole.log", "w")
         runs.append((folder, log, subprocess.Popen(["ngspice", "-b", "whole.sp"], cwd=folder,
                                                    stdout=log, stderr=subprocess.STDOUT)))
@@ -56,23 +128,28 @@ def run_words(corner, words, coarse, minutes=45):
 
 
 def load(path):
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 8 or data.shape[0] < 1000:
-        raise bench.BenchError(f"{path}: expected 4 waveforms")
-    time = data[:, 0]
+    waves = bench.read_waves(path, 7)
+    time = waves[0]
+    if time.size < 1000:
+        raise bench.BenchError(f"{path}: only {time.size} points")
     if time[-1] < STOP * 0.999:
         raise bench.BenchError(f"{path}: run ended at {time[-1] * 1e9:.1f} ns")
-    return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    return waves
 
 
 def figures(path):
     """Frequency, swing and VCTRL over the last 50 modulator cycles, supply current over the run."""
-    time, tank, out, vctrl, isup = load(path)
+    time, tank, out, vctrl, isup, gate_p, gate_n, vbv = load(path)
     start = STOP - WINDOW
     inside = time >= start
     _, tank_amplitudes = bench.cycle_amplitudes(time[inside], tank[inside])
     _, out_amplitudes = bench.cycle_amplitudes(time[inside], out[inside])
+    crossings = bench.rising_crossings(time[inside], tank[inside])
+    reference = bench.time_mean(time, vbv, crossings[0], crossings[-1])
+    gate_errors = [bench.time_mean(time, gate, crossings[0], crossings[-1]) - reference
+                   for gate in (gate_p, gate_n)]
     return {
+        "gate_error": max(gate_errors, key=abs),
         "frequency": bench.frequency(time, tank, start, STOP),
         "swing": out_amplitudes.mean(),
         "amplitude": tank_amplitudes.mean(),
@@ -85,20 +162,26 @@ def figures(path):
 
 
 def measure(corner):
-    single = len(sys.argv) > 1 and sys.argv[1] == "typ"
-    if single:
+    if len(sys.argv) > 1 and sys.argv[1] == "typ":
         words = (int(float(os.environ.get("SIGNOFF_WORD", "131072"))),)
         coarse = int(float(os.environ.get("SIGNOFF_COARSE", "8")))
-    else:
+    elif corner.name == "tt":
         words, coarse = WORDS, 8
-    runs = run_words(corner, words, coarse)
+    else:
+        words, coarse = WORDS[:1], 8
+    runs = run_words(corner, words, coarse, presets(corner, words, coarse))
     settled = all(run["envelope"] <= SETTLED for run in runs)
+    gates_on_vbv = all(abs(run["gate_error"]) <= bench.GATE_TOLERANCE for run in runs)
     bench.report("envelope_change_pct", max(run["envelope"] for run in runs) * 100)
+    bench.report("gate_error_mv", max((run["gate_error"] for run in runs), key=abs) * 1e3)
 
     if not settled:
         print(f"frequency not reported: the envelope moved more than {SETTLED * 100:.1f}% over 10 ns",
               file=sys.stderr)
-    elif single:
+    elif not gates_on_vbv:
+        print(f"frequency not reported: the varactor gates missed VBV by more than "
+              f"{bench.GATE_TOLERANCE * 1e3:.0f} mV", file=sys.stderr)
+    elif len(runs) == 1:
         bench.report("freq_ghz", runs[0]["frequency"] / 1e9, 7)
         bench.report("vctrl_mv", runs[0]["vctrl"] * 1e3)
     else:

@@ -31,10 +31,10 @@ rkick xdco.tp xdco.tn 100k
 .options method=trap
 
 .control
-save v(xdco.tp) v(xdco.tn) v(outp) v(outn) v(xdco.vctrl) i(vsup)
+save v(xdco.tp) v(xdco.tn) v(outp) v(outn) v(xdco.vctrl) i(vsup) v(xdco.xcore.gp) v(xdco.xcore.gn) v(xdco.vbv)
 tran 10p 240n 0 10p
 let tank = v(xdco.tp) - v(xdco.tn)
 let out = v(outp) - v(outn)
 let isup = -i(vsup)
-wrdata whole.txt tank out v(xdco.vctrl) isup
+wrdata whole.txt tank out v(xdco.vctrl) isup v(xdco.xcore.gp) v(xdco.xcore.gn) v(xdco.vbv)
 .endc

@@ -51,7 +51,7 @@ xcp_vbt VBT VDD cap_cmim w=30u l=30u m=72                  $ 97 pF against the t
 * filter tail line
 xmpf fb_d fb_d VDD VDD sg13_lv_pmos w=16u l=1u             $ one biquad tail finger at 10 uA
 xrp_vbf fb_d VBF VDD rppd w=0.5u l=190u                    $ 100k
-xcp_vbf VBF VDD cap_cmim w=30u l=30u m=12                  $ 16 pF
+xcp_vbf VBF VDD cap_cmim w=30u l=30u m=36                  $ 48 pF against the biquad tails' gate-drain capacitance
 
 * buffer tail line
 xmbs bs_s VBP VDD VDD sg13_lv_pmos w=8u l=2u m=4           $ four DAC unit sources, 20 uA

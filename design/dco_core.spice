@@ -1,28 +1,27 @@
-* dco_core: NMOS cross-coupled LC core with PMOS tail, varactors and 4-bit coarse bank
+* dco_core: NMOS cross-coupled LC core with PMOS tail, AC-coupled varactors and 4-bit coarse bank
 
-.subckt dco_core VDD VSS VBT VCTRL VREF C0 C1 C2 C3 TP TN CT
+.subckt dco_core VDD VSS VBT VBV VCTRL VREF C0 C1 C2 C3 TP TN CT
 
 * tail
 xtail CT VBT VDD VDD sg13_lv_pmos w=4400u l=1u ng=220       $ 220 of the VBT finger, 5.5 mA, 1 um for headroom and ro
 xcct CT VSS cap_cmim w=40u l=40u                             $ 2.4 pF, holds CT at 2f
 
 * cross-coupled pair
-xmp TP TN CS VSS sg13_lv_nmos w=1000u l=0.13u ng=200         $ gm 44 mS at ss_hot for start-up at COARSE 15
-xmn TN TP CS VSS sg13_lv_nmos w=1000u l=0.13u ng=200         $ 5 um fingers give the most gm per width
-
-* common-source level shift
-* The oscillating tank sits about 0.1 V below the pair's static VGS, and with its swing the
-* varactors reached their C-V minimum near VCTRL 0.4 V. The source resistor lifts the tank
-* common mode by 0.36 V, referenced to VSS and set by the tail current.
-xrcs CS VSS VSS rppd w=20u l=4.8u                            $ 66 Ohm, 0.28 mA/um
-xccs CS VSS cap_cmim w=58u l=58u                             $ 5 pF, 9 Ohm at 2f against 66 Ohm
+xmp TP TN VSS VSS sg13_lv_nmos w=1000u l=0.13u ng=200        $ gm 44 mS at ss_hot for start-up at COARSE 15
+xmn TN TP VSS VSS sg13_lv_nmos w=1000u l=0.13u ng=200        $ 5 um fingers give the most gm per width
 
 * varactors
-xvp VCTRL TP VCTRL VCTRL sg13_lv_pmos w=1630u l=0.5u ng=815   $ 145 MHz/V at VCTRL 0.29 V, tt
-xvn VCTRL TN VCTRL VCTRL sg13_lv_pmos w=1630u l=0.5u ng=815   $ 0.5 um trades tuning ratio against well resistance
+* The gates take the tank through cc and sit on VBV through rv, so VGB = VBV - VCTRL does not
+* carry the pair's VGS. Source, drain and well stay on VCTRL.
+xvp VCTRL GP VCTRL VCTRL sg13_lv_pmos w=1630u l=0.5u ng=815   $ 4.9 pF at VGB 0.73 V, where the corners' slopes cross
+xvn VCTRL GN VCTRL VCTRL sg13_lv_pmos w=1630u l=0.5u ng=815   $ 0.5 um trades tuning ratio against well resistance
+xccp TP GP cap_cmim w=68u l=68u m=4                          $ 28 pF, about 5 times the varactor
+xccn TN GN cap_cmim w=68u l=68u m=4
+xrvp GP VBV VSS rppd w=0.5u l=380u                           $ 200k, gate noise and tank loss below the budget
+xrvn GN VBV VSS rppd w=0.5u l=380u
 
 * fixed tank capacitance
-xcfix TP TN cap_cmim w=45.8u l=45.8u                         $ 3.2 pF, sets COARSE 8 at 1.80 GHz
+xcfix TP TN cap_cmim w=16.6u l=16.6u m=6                     $ six bank units, 2.5 pF, sets COARSE 8 near 1.80 GHz
 
 * coarse bank, binary weighted
 xb0 VDD VSS VREF C0 TP TN dco_bank_bit n=1

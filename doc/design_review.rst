@@ -5,7 +5,10 @@ Before any design work the plan was worked through case by case, by hand and fro
 files: headroom, range, stability and start-up at the worst corner with real loads, the logic's
 sequences, and the CPU time of the longest run. Each finding below came with its failing case,
 and the plan was fixed for every one of them. A second reading of the plan added cases S1 and S2.
-The last column names the test or run that covers the finding, and its result where it has run.
+The second revision, with the varactor gates AC-coupled and biased from a regulated VBV, was
+worked through the same way and added V1 to V6. Rows C1 and C2 are changes that came out of the
+first circuits. The last column names the test or run that covers the finding, and its result
+where it has run.
 
 .. list-table::
    :header-rows: 1
@@ -78,13 +81,13 @@ The last column names the test or run that covers the finding, and its result wh
      - DC coupling kept, the device sized for the depletion slope, the tank's capacitance
        budget rebuilt from the first C-V run.
      - C-V run at tt, ss_hot and ff_cold (doc/varactor_cv.png). coverage prints whether f rises
-       over levels 1, 32 and 62. The control range stays on the falling side of the C-V at tt, ss_hot and ff_cold, and coverage reads f rising over levels 1, 32 and 62 for every code at all four corners (CI run of 55c545a, 2026-12-20).
+       over levels 1, 32 and 62. In the first revision the control range stayed on the falling side of the C-V and coverage read f rising at all four corners (CI run of 55c545a, 2026-12-20). The second revision (V3) moves the varactor to VGB 0.71 to 0.74 V at level 32, about 0.85 V above the C-V minimum, and coverage still prints whether f rises.
    * - R10
      - PMOS bias diodes fed by plain NMOS mirrors let VDD into VCTRL, 28 to 48 dB at 1 MHz.
      - serious
      - NMOS legs that feed PMOS diodes are cascoded, and every bias line is bypassed to its
        own rail.
-     - psrr from DC to 10 MHz. pushing prints dVCTRL/dVDD. psrr reads 51.3, 42.4, 48.1 and 54.3 dB at tt, ss_hot, ss_cold and ff_cold, and pushing prints dVCTRL/dVDD of 3.2 to 6.2 mV/V (CI run of 55c545a, 2026-12-20).
+     - psrr from DC to 10 MHz. pushing prints dVCTRL/dVDD. psrr read 42.4 dB at ss_hot in the first revision (CI run of 55c545a). The pedestal's held-on switches and the VBF line were the paths; with both mended psrr reads 53.4, 52.3, 50.9 and 52.8 dB at tt, ss_hot, ss_cold and ff_cold (psrr, four corners, 2026-12-20; doc/notes/dac_load_supply_path.md). A planted fault with the VBP bypass returned to VSS reads -4.2 dB at tt.
    * - R11
      - A single-ended gm cell's output needs about 0.1 V, so VCTRL floored near 40 mV and the
        low levels were halved.
@@ -96,12 +99,12 @@ The last column names the test or run that covers the finding, and its result wh
        typical and the varactor has less room.
      - minor
      - Budget noted.
-     - fine_gain at every corner. Fine gain reads 128.1 Hz/LSB at ff_cold and 327.0 at ss_hot, outside 150 to 300. The row is pending (CI run of 55c545a, 2026-12-20).
+     - fine_gain at every corner, which prints the DAC step. The step now spans 2.32 mV (ff_cold) to 2.90 mV (ss_hot), 0.89 to 1.12 of tt's 2.60 mV, as budgeted, and the fine gain reads 187.0 to 245.1 Hz/LSB (fine_gain, four corners, 2026-12-20).
    * - R13
      - At 0.4 mA the biquad's gm cells give 14.5 nV/rtHz against 10 budgeted.
      - minor
      - Budget noted. The filter's .noise will feed the model.
-     - The model is not built yet.
+     - vctrl_noise prints VCTRL's noise at 1 MHz; see V4. The model is not built yet.
    * - S1
      - T left a combinational mux. When the one-hot select moves, about 31 bits pulse low for
        the skew between select lines, which folds charge into the band near -97 dBc/Hz at 1 MHz.
@@ -118,17 +121,78 @@ The last column names the test or run that covers the finding, and its result wh
        small and odd fractions such as 9/4096, over the whole 8192-clock sequence. LSB dither
        is added to the MASH if the limit is then missed.
      - The model is not built yet; the rule stands in its pending row.
-
-Changes since the review
-------------------------
-
-Two changes to the plan came out of the first circuits and have not had the same review yet.
-
-The core's tank common mode is no longer the pair's VGS alone. In oscillation the tank sat about
-0.1 V below the pair's static VGS, and with its swing the varactors reached their C-V minimum near
-VCTRL 0.4 V, so a 66 Ohm rppd now lifts the pair's common source by about 0.36 V. The tank then
-sits near 0.8 V at tt, which costs the tail its headroom at the slow corners, and the common mode
-follows the tail current. Both the tail's finger and the VBT bypass were changed for it.
-
-The d_cosim wrapper of the logic has one input vector and two 32-bit output vectors, because
-d_cosim reads bits 32 and up of a wider output port back as bits 0 to 31.
+   * - V1
+     - VBV from an uncascoded source lets VDD into the varactor gates. At ss_hot and 1.14 V its
+       source leaves triode, and dVBV/dVDD of 0.33 to 0.6 at Kv near 340 MHz/V is 110 to
+       200 MHz/V of pushing.
+     - serious
+     - VBV is a regulated level from its own cell, vbv_ref: a Banba-type reference from
+       npn13G2 diodes, every mirror unit cascoded, and a PMOS pass device in a loop at 1.43
+       times the reference.
+     - pushing prints dVBV/dVDD, and vbv_ref holds rows on it, on the regulator's and the
+       reference's overshoot and on start-up. dVBV/dVDD reads -0.21 to 0.07%, start-up 9.2 to
+       21.1 us, the regulator's overshoot under 0.01% and the reference loop's under 3.4% over
+       the four corners, and pushing 0.66 MHz/V at ss_hot and 2.97 at ff_cold (vbv_ref and
+       pushing, 2026-12-20).
+   * - V2
+     - Short core transients measure the gates away from where they settle. The tank's common
+       mode falls 0.06 to 0.12 V as the oscillation starts and the gates follow, so a 35 ns run
+       reads VGB 50 to 100 mV low and the fine gain 10 to 21% low.
+     - serious
+     - Every core transient presets its gates with .ic so that their mean over whole tank cycles
+       sits on VBV, repeats a run that misses, and reports no frequency past 3 mV. The whole
+       testbench presets the gates and VCTRL from short transients with the biquad.
+     - fine_gain, coverage, pushing, startup, buffer and whole print the gates' mean minus VBV.
+       It reads -0.23 to +0.12 mV in fine_gain at the four corners, and -0.42 mV in the whole
+       circuit at tt (fine_gain and whole, 2026-12-20; doc/notes/core_gate_preset.md).
+   * - V3
+     - VBV and VCTRL from the same rppd sheet move VGB at level 32 by ±70 mV, and the fine gain
+       spreads 1.75 to 1.
+     - serious
+     - VBV comes from a bandgap-type reference whose level rests on rppd ratios alone.
+     - fine_gain prints VGB at level 32, Kv and the DAC step. VGB reads 709 to 743 mV, Kv 287
+       to 346 MHz/V and the fine gain 187.0 to 245.1 Hz/LSB, a spread of 1.31 (fine_gain, four
+       corners, 2026-12-20). make crossed runs the crossed corners (doc/crossed_corners.md).
+   * - V4
+     - The larger Kv leaves the phase-noise row no margin. The filter's 14.5 nV/rtHz gives about
+       -107 dBc/Hz at ss_hot from the control path alone.
+     - serious (budget)
+     - The biquad's gm rose 2.5 times with its capacitors scaled to hold f0 and Q, for 0.24 mA
+       more.
+     - vctrl_noise prints VCTRL's noise and the control path's phase noise, held by the
+       project's row control_noise (at most -112 dBc/Hz at tt and ss_hot). It reads 9.3 and
+       11.3 nV/rtHz, -114.7 and -113.0 dBc/Hz. The 8 nV/rtHz budget is missed at ss_hot, where
+       the DAC and its load alone give 6.3 nV/rtHz (vctrl_noise, 2026-12-20;
+       doc/notes/biquad_noise_gm.md).
+   * - V5
+     - With a step near 2.6 mV a small pedestal leaves level 0 near 44 mV, where the low levels
+       compress.
+     - minor
+     - VCTRL at level 32 falls through the step alone, and the pedestal grows to 42 units.
+     - dac_levels prints VCTRL minus the DAC output at levels 0, 1, 62 and 64. Level 0 sits at
+       109.9 mV at ff_cold and 122.1 mV at tt, and the smallest step is 2.28 mV at ff_cold
+       (dac_levels, four corners, 2026-12-20).
+   * - V6
+     - Above the gates' pole near 25 kHz, VCTRL moves VGB by Cc / (Cc + Cv), about 0.83 of its
+       DC gain.
+     - minor
+     - The noise estimate uses the lower gain.
+     - vctrl_noise takes Kv at 0.83 of 340 MHz/V. The model is not built yet.
+   * - C1
+     - In the first revision the oscillating tank sat about 0.1 V below the pair's static VGS,
+       and with its swing the DC-coupled varactors reached their C-V minimum near VCTRL 0.4 V.
+     - serious
+     - A 66 Ohm rppd lifted the pair's common source by 0.36 V. The second revision no longer
+       biases the varactors from the tank, so that level shift is gone and its headroom returns
+       to the tail.
+     - startup and buffer print the settled amplitude and the buffer's tail headroom. The tank
+       settles near 580 mV differential peak at COARSE 9 and level 32 at tt (fine_gain,
+       2026-12-20).
+   * - C2
+     - d_cosim reads bits 32 and up of a wider output port back as bits 0 to 31, so a wrapper
+       with one 64-bit output vector drove the wrong T lines.
+     - serious
+     - The wrapper of the logic has one input vector and two 32-bit output vectors.
+     - tests/logic checks the harness against the bit-true model, and the whole testbench
+       reads 216.5 Hz/LSB at tt against 215.2 from fine_gain (whole and fine_gain,
+       2026-12-20).

@@ -1,8 +1,5 @@
-"""Plots the core varactor's C-V at the oscillating tank common mode into doc/varactor_cv.png.
-
-Each cv_CORNER.txt holds VCTRL and the capacitance per side with the gate at the final tank
-common mode and at the first cut's, whose C-V minimum is marked.
-"""
+"""Plots the tank's capacitance and the gain at the control node against VGB into doc/varactor_cv.png,
+from the kv_sweep.csv that the kv_sweep bench leaves at each corner (make cv)."""
 
 import argparse
 from pathlib import Path
@@ -13,36 +10,39 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-CORNERS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+CORNERS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
 
 
 def load(folder, corner):
-    data = np.loadtxt(Path(folder) / f"cv_{corner}.txt", comments="#")
-    if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 10:
-        raise SystemExit(f"{folder}/cv_{corner}.txt: expected columns vctrl, C at two gate levels")
-    return data[:, 0], data[:, 1] * 1e12, data[:, 2] * 1e12
+    path = Path(folder) / corner / "kv_sweep.csv"
+    data = np.loadtxt(path, delimiter=",", comments="#")
+    if data.ndim != 2 or data.shape[1] != 5 or data.shape[0] < 4:
+        raise SystemExit(f"{path}: expected columns vgb, f, kv, amplitude, cdiff")
+    return data
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--data", default="/tmp/work_osc/cv", help="folder of cv_CORNER.txt from the C-V runs")
+    parser.add_argument("runs", help="folder with one folder of kv_sweep.csv for each corner")
     parser.add_argument("--out", default=str(Path(__file__).with_name("varactor_cv.png")))
     args = parser.parse_args()
 
-    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=120)
-    axes.axvspan(0.1, 0.5, color="0.92", label="control range")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 3.0), dpi=110)
+    for axes in (left, right):
+        axes.axvspan(0.70, 0.76, color="0.9", label="VGB at level 32")
     for corner, colour in CORNERS.items():
-        vctrl, final, first = load(args.data, corner)
-        axes.plot(vctrl, final, color=colour, label=f"{corner}, with level shift")
-        axes.plot(vctrl, first, color=colour, linestyle="--", linewidth=0.9,
-                  label=f"{corner}, first cut")
-        low = np.argmin(first)
-        axes.plot(vctrl[low], first[low], marker="o", color=colour, markersize=3)
-    axes.set_xlabel("VCTRL (V)")
-    axes.set_ylabel("C per side (pF)")
-    axes.set_title("sg13_lv_pmos 1630/0.5 um, 1.8 GHz", fontsize=9)
-    axes.legend(fontsize=6, loc="upper center", ncol=2)
-    axes.grid(alpha=0.3)
+        data = load(args.runs, corner)
+        left.plot(data[:, 0], data[:, 4] * 1e12, color=colour, marker=".", label=corner)
+        right.plot(data[:, 0], data[:, 2] / 1e6, color=colour, marker=".", label=corner)
+    left.set_xlabel("VGB = VBV - VCTRL (V)")
+    left.set_ylabel("tank C, differential (pF)")
+    left.set_title("small signal, 1.8 GHz", fontsize=9)
+    right.set_xlabel("VGB = VBV - VCTRL (V)")
+    right.set_ylabel("Kv at VCTRL (MHz/V)")
+    right.set_title("core transients, code nearest 1.8 GHz", fontsize=9)
+    for axes in (left, right):
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(args.out)
 

@@ -105,17 +105,25 @@ def test_least_overlap_finds_the_gap():
     assert bench.least_overlap(spans[:2]) == pytest.approx(0.01e9)
 
 
-def dithered(growth_per_10ns, stop=60e-9):
+def dithered(growth_per_10ns, stop=60e-9, tone=1.8e9):
     time = np.arange(0, stop, 5e-12)
     cycle = 1 / 450e6
     dither = 0.01 * np.sign(np.sin(2 * np.pi * time / (4 * cycle)))
     envelope = 0.5 * (1 + growth_per_10ns * time / 10e-9) * (1 + dither)
-    return time, envelope * np.sin(2 * np.pi * 1.8e9 * time)
+    return time, envelope * np.sin(2 * np.pi * tone * time)
 
 
 def test_averaged_envelope_ignores_the_dither():
     time, wave = dithered(0.0)
     assert bench.averaged_envelope_change(time, wave, 8 / 450e6) < 2e-4
+
+
+# A tank cycle that straddles a dither edge mixes both levels, so off the modulator's grid a 1%
+# dither leaves up to about 3e-4, still a sixth of the 0.2% that the whole testbench allows.
+@pytest.mark.parametrize("tone", [1.8173e9, 1.7641e9])
+def test_averaged_envelope_ignores_the_dither_off_grid(tone):
+    time, wave = dithered(0.0, tone=tone)
+    assert bench.averaged_envelope_change(time, wave, 8 / 450e6) < 5e-4
 
 
 def test_averaged_envelope_sees_a_slow_rise():
@@ -151,3 +159,11 @@ def test_check_log_passes_a_clean_run_and_refuses_an_exit_code(tmp_path):
     bench.check_log("run", 0, "Note: Transient op started", tmp_path / "run.log")
     with pytest.raises(bench.BenchError):
         bench.check_log("run", 1, "", tmp_path / "run.log")
+
+
+def test_a_cosimulation_that_did_not_load_fails(tmp_path):
+    text = ("Cannot open shared library build/logic/dco_ctrl_cosim.so: no such file\n"
+            "Instance: a.xlogic.actrl   Message: d_cosim failed to load simulation binary\n")
+    with pytest.raises(bench.BenchError):
+        bench.check_log("word0", 0, text, tmp_path / "whole.log")
+    bench.check_log("word0", 0, "ngspice done\n", tmp_path / "whole.log")

@@ -9,3 +9,7 @@ The stand-in now copies the core's varactors with their gates at 0.8 V. The benc
 and 1.5% at ss_hot (biquad, tt and ss_hot, 2026-12-20), so the filter's Q is near 0.6 rather than
 0.7 with the real load. The row allows 20%, so cb was left as it is. The whole circuit and psrr
 carry the core itself as the load.
+
+In the second revision the varactors' gates are AC-coupled to the tank and biased from VBV, and
+the bench's load follows the core again: each gate through the coupling capacitor to a node at
+the tank's common mode and through 200 kOhm to 0.93 V (`biquad_noise_gm.md`).

@@ -14,5 +14,5 @@ adds to it, because it is highest where the slope is already steep (0.77 V at ss
 at ff_cold (0.68 V). Only near flat band (VGB about 0.8 V) do the corners agree within 7%, and
 DC coupling cannot put the gate 0.8 V above VCTRL on a 1.14 V supply.
 
-This is not fixed yet. The candidates are a tank common mode that falls by about 0.9 mV/K and
-does not move with process, or a DAC step with the opposite temperature coefficient.
+The second revision fixed it by moving the varactor to VGB near 0.73 V, where the corners' slopes
+meet, with its gates AC-coupled and biased from a regulated VBV (`varactor_bias_attribution.md`).
