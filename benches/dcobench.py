@@ -255,7 +255,8 @@ class Tone:
 
 
 # Trapezoidal steps of 10 ps read about 2 MHz below gear at 1 ps, as gear at 5 ps does, in half
-# the time of the latter.
+# the time of the latter. KLU factors the extracted core's matrix three times faster than SPARSE
+# and gives the same frequency within 0.2 kHz; .noise decks keep SPARSE, which KLU breaks.
 CORE_STOPS_NS = (35, 60, 100)
 WINDOW_NS = 20
 STEP_PS = 10
@@ -299,12 +300,19 @@ cloadp outp 0 50f
 cloadn outn 0 50f"""
 
 
+# The gate resistors' value in dco_core. The presets below push offset / GATE_OHM through each.
+GATE_OHM = 200e3
+
+
 def gate_presets(point, offset, top=""):
-    """Initial conditions for the varactor gates, with VBV held at its own operating point so that
-    the gates' preset draws no current from the reference."""
-    gate = point.vbv + offset
-    return (f".ic v({top}xcore.gp)={gate:.6f} v({top}xcore.gn)={gate:.6f}\n"
-            f".ic v({top}vbv)={point.vbv:.6f}")
+    """Presets of the varactor gates at VBV plus offset: at the operating point a current source
+    drives offset / GATE_OHM into each gate and the same total out of VBV, so that VBV keeps its own
+    level, and all three stop within 10 ps of the start. .ic on the gates and on VBV together did the
+    same but slowed the extracted core's transients some twenty times."""
+    current = offset / GATE_OHM
+    return (f"ipreset_p 0 {top}xcore.gp pwl(0 {current:.6e} 10p 0)\n"
+            f"ipreset_n 0 {top}xcore.gn pwl(0 {current:.6e} 10p 0)\n"
+            f"ipreset_v {top}vbv 0 pwl(0 {2 * current:.6e} 10p 0)")
 
 
 def core_transient_once(corner, name, point, coarse, stop_ns, offset, window_ns=WINDOW_NS):
@@ -316,7 +324,7 @@ def core_transient_once(corner, name, point, coarse, stop_ns, offset, window_ns=
 ikick tp tn pwl(0 0 0.1n 0 0.2n 23m 0.3n 0)
 rkick tp tn 100k
 {gate_presets(point, offset)}
-.options method=trap
+.options method=trap klu
 .control
 save tp tn outp outn xcore.gp xcore.gn vbv
 tran {STEP_PS}p {stop_ns}n {stop_ns - window_ns}n {STEP_PS}p

@@ -54,7 +54,7 @@ def preset_transient(corner, name, point, coarse, gate_offset, control_offset):
 ikick tp tn pwl(0 0 0.1n 0 0.2n 23m 0.3n 0)
 rkick tp tn 100k
 {filter_presets(point, gate_offset, control_offset)}
-.options method=trap
+.options method=trap klu
 .control
 save tp tn xcore.gp xcore.gn vbv vctrl
 tran {bench.STEP_PS}p 35n 15n {bench.STEP_PS}p

@@ -28,7 +28,7 @@ ikick xdco.tp xdco.tn pwl(0 0 0.1n 0 0.2n 78u 0.3n 0)
 rkick xdco.tp xdco.tn 100k
 
 * Trapezoidal steps of 10 ps hold the tank's phase as gear does at 5 ps, in 70% of the time.
-.options method=trap
+.options method=trap klu
 
 .control
 save v(xdco.tp) v(xdco.tn) v(outp) v(outn) v(xdco.vctrl) i(vsup) v(xdco.xcore.gp) v(xdco.xcore.gn) v(xdco.vbv)

@@ -14,3 +14,11 @@ at 3.1 mV (`signoff sim signoff/gainslope_dco.toml fine_gain --corner ss_cold`, 
 mean is now taken over whole tank cycles and the correction is a secant step. Runs that are
 compared aim at 0.3 mV, because 1 mV on the gates moves f by about 0.12 MHz, a seventh of a DAC
 level. They settle in two or three runs.
+
+With the drawn core's extraction in place, `.ic` on the gates and on VBV together made every core
+transient about twenty times slower (67 s against 3 s for the first 6 ns at tt, scratch copies of
+a fine_gain deck, 2026-12-20). With either one alone it ran at its normal speed. The presets are
+now bench current sources that push offset / 200 kOhm into each gate and the same total out of
+VBV at the operating point and stop within 10 ps, so VBV keeps its own level. The remaining time
+went into factoring the extraction's matrix, about 860 coupling capacitors, and KLU in place of
+SPARSE took a 35 ns run from 41 s to 13 s with the frequency the same within 0.2 kHz.
