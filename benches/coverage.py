@@ -1,17 +1,31 @@
 #!/usr/bin/env python3
 """Band coverage: every coarse code at DAC levels 1, 32 and 62."""
+from concurrent.futures import ThreadPoolExecutor
+
 import dcobench as bench
 
 LEVELS = (1, 32, 62)
 BAND = (1.75e9, 1.85e9)
+# Codes run four at a time, each in its own folder and from the same starting preset, so the
+# result does not depend on which code ran first.
+WORKERS = 4
+
+
+def code_tones(corner, points, code):
+    folder = corner.folder / f"code{code}"
+    folder.mkdir(exist_ok=True)
+    own = bench.Corner(corner.name, corner.vdd, corner.header, corner.netlist, folder)
+    state = bench.gate_state()
+    return [bench.core_transient(own, f"code{code}_level{point.level}", point, code, state)
+            for point in points]
 
 
 def measure(corner):
     points = bench.control_points(corner, [(level, corner.vdd) for level in LEVELS])
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda code: code_tones(corner, points, code), range(16)))
     spans, rising, worst_gate = [], True, 0.0
-    for code in range(16):
-        tones = [bench.core_transient(corner, f"code{code}_level{point.level}", point, code)
-                 for point in points]
+    for code, tones in enumerate(results):
         frequencies = [tone.frequency for tone in tones]
         rising &= frequencies[0] < frequencies[1] < frequencies[2]
         spans.append((frequencies[0], frequencies[2]))
@@ -26,4 +40,5 @@ def measure(corner):
     bench.report("gate_error_mv", worst_gate * 1e3)
 
 
-bench.main(measure)
+if __name__ == "__main__":
+    bench.main(measure)

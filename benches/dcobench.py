@@ -133,8 +133,26 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# KLU factors the extracted core three times faster than SPARSE, but its operating point with the
+# VBV reference's HBTs failed once at ss_hot where SPARSE converges.
+KLU = " klu"
+OPERATING_POINT_FAILED = ("Transient op failed", "operating point could not be simulated")
+
+
 def run_deck(corner, name, body, minutes=10, operating_point=False):
-    """Writes NAME.sp beside the corner's header and netlist, runs it, returns the log text."""
+    """Writes NAME.sp beside the corner's header and netlist, runs it, returns the log text. A deck
+    that asks for KLU and whose operating point fails under it runs again with SPARSE."""
+    try:
+        return run_deck_once(corner, name, body, minutes, operating_point)
+    except BenchError:
+        log = (corner.folder / f"{name}.log").read_text()
+        if KLU not in body or not any(words in log for words in OPERATING_POINT_FAILED):
+            raise
+    print(f"{name}: the operating point failed under KLU, run again with SPARSE", file=sys.stderr)
+    return run_deck_once(corner, name, body.replace(KLU, ""), minutes, operating_point)
+
+
+def run_deck_once(corner, name, body, minutes, operating_point):
     folder = corner.folder
     spiceinit(folder)
     includes = [f".include {corner.header}", f".include {corner.netlist}"]
@@ -255,8 +273,8 @@ class Tone:
 
 
 # Trapezoidal steps of 10 ps read about 2 MHz below gear at 1 ps, as gear at 5 ps does, in half
-# the time of the latter. KLU factors the extracted core's matrix three times faster than SPARSE
-# and gives the same frequency within 0.2 kHz; .noise decks keep SPARSE, which KLU breaks.
+# the time of the latter. KLU gives the same frequency as SPARSE within 0.2 kHz; .noise decks keep
+# SPARSE, which KLU breaks.
 CORE_STOPS_NS = (35, 60, 100)
 WINDOW_NS = 20
 STEP_PS = 10
@@ -273,6 +291,11 @@ GATE_TARGET = 0.3e-3
 GATE_TOLERANCE = 3e-3
 GATE_OFFSET_GUESS = 0.1
 _gate_state = {"offset": GATE_OFFSET_GUESS, "slope": 1.0}
+
+
+def gate_state():
+    """A fresh starting guess for a sequence of core transients that runs beside others."""
+    return {"offset": GATE_OFFSET_GUESS, "slope": 1.0}
 
 
 def coarse_sources(coarse, vdd):
@@ -324,7 +347,7 @@ def core_transient_once(corner, name, point, coarse, stop_ns, offset, window_ns=
 ikick tp tn pwl(0 0 0.1n 0 0.2n 23m 0.3n 0)
 rkick tp tn 100k
 {gate_presets(point, offset)}
-.options method=trap klu
+.options method=trap{KLU}
 .control
 save tp tn outp outn xcore.gp xcore.gn vbv
 tran {STEP_PS}p {stop_ns}n {stop_ns - window_ns}n {STEP_PS}p
@@ -345,14 +368,16 @@ wrdata {wave} diff out v(xcore.gp) v(xcore.gn) v(vbv)
                 max(errors, key=abs), offset)
 
 
-def core_transient(corner, name, point, coarse):
+def core_transient(corner, name, point, coarse, state=None):
     """A core transient measured once its envelope moves less than 0.2% over 10 ns and its gates'
     mean lies within GATE_TARGET of VBV. A run that misses either is repeated, longer or with the
     gates' preset corrected, CORE_RUNS times at most; past that, a run within GATE_TOLERANCE
-    still counts."""
+    still counts. `state` carries the gates' preset from one run to the next (by default the
+    module's own)."""
+    state = _gate_state if state is None else state
     stops = iter(CORE_STOPS_NS)
     stop_ns = next(stops)
-    offset = _gate_state["offset"]
+    offset = state["offset"]
     previous = None
     for _ in range(CORE_RUNS):
         tone = core_transient_once(corner, name, point, coarse, stop_ns, offset)
@@ -362,12 +387,12 @@ def core_transient(corner, name, point, coarse):
         if previous is not None and previous.gate_offset != offset:
             slope = (tone.gate_error - previous.gate_error) / (offset - previous.gate_offset)
             if 0.2 < slope < 5:
-                _gate_state["slope"] = slope
+                state["slope"] = slope
         previous = tone
         if abs(tone.gate_error) > GATE_TARGET:
-            offset -= tone.gate_error / _gate_state["slope"]
+            offset -= tone.gate_error / state["slope"]
             continue
-        _gate_state["offset"] = offset
+        state["offset"] = offset
         if tone.settle <= 0.002:
             return tone
         stop_ns = next(stops, None)

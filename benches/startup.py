@@ -40,7 +40,7 @@ vkick kickp kickn pulse(0 10 {KICK_NS}n 20p 20p 80p 1)
 rkickp tp kickp 50k
 rkickn kickn tn 50k
 {bench.gate_presets(point, preset.gate_offset)}
-.options method=trap klu
+.options method=trap{bench.KLU}
 .control
 save tp tn xcore.gp xcore.gn vbv
 tran 10p {STOP_NS}n 0 10p

@@ -54,7 +54,7 @@ def preset_transient(corner, name, point, coarse, gate_offset, control_offset):
 ikick tp tn pwl(0 0 0.1n 0 0.2n 23m 0.3n 0)
 rkick tp tn 100k
 {filter_presets(point, gate_offset, control_offset)}
-.options method=trap klu
+.options method=trap{bench.KLU}
 .control
 save tp tn xcore.gp xcore.gn vbv vctrl
 tran {bench.STEP_PS}p 35n 15n {bench.STEP_PS}p
@@ -118,13 +118,31 @@ def run_words(corner, words, coarse, presets, minutes=45):
             except subprocess.TimeoutExpired:
                 raise bench.BenchError(f"{folder.name}: ngspice ran past {minutes} min") from None
             log.close()
-            bench.check_log(folder.name, code, (folder / "whole.log").read_text(), folder / "whole.log")
+            text = (folder / "whole.log").read_text()
+            if code != 0 and any(words in text for words in bench.OPERATING_POINT_FAILED):
+                code, text = rerun_without_klu(folder, minutes)
+            bench.check_log(folder.name, code, text, folder / "whole.log")
     finally:
         for _, log, process in runs:
             if process.poll() is None:
                 process.kill()
             log.close()
     return [figures(folder / "whole.txt") for folder, _, _ in runs]
+
+
+def rerun_without_klu(folder, minutes):
+    """The word again with SPARSE, after its operating point failed under KLU."""
+    print(f"{folder.name}: the operating point failed under KLU, run again with SPARSE", file=sys.stderr)
+    deck_path = folder / "whole.sp"
+    deck_path.write_text(deck_path.read_text().replace(".options method=trap klu", ".options method=trap"))
+    try:
+        result = subprocess.run(["ngspice", "-b", "whole.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise bench.BenchError(f"{folder.name}: ngspice ran past {minutes} min") from None
+    text = result.stdout + result.stderr
+    (folder / "whole.log").write_text(text)
+    return result.returncode, text
 
 
 def load(path):

@@ -28,6 +28,7 @@ ikick xdco.tp xdco.tn pwl(0 0 0.1n 0 0.2n 78u 0.3n 0)
 rkick xdco.tp xdco.tn 100k
 
 * Trapezoidal steps of 10 ps hold the tank's phase as gear does at 5 ps, in 70% of the time.
+* KLU runs it faster than SPARSE; whole.py reruns a word with SPARSE if its operating point fails.
 .options method=trap klu
 
 .control

@@ -167,3 +167,37 @@ def test_a_cosimulation_that_did_not_load_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.check_log("word0", 0, text, tmp_path / "whole.log")
     bench.check_log("word0", 0, "ngspice done\n", tmp_path / "whole.log")
+
+
+def test_a_failed_operating_point_under_klu_runs_again_with_sparse(tmp_path, monkeypatch):
+    corner = bench.Corner("tt", 1.2, tmp_path / "header", tmp_path / "netlist", tmp_path)
+    bodies = []
+
+    def once(corner, name, body, minutes, operating_point):
+        bodies.append(body)
+        if len(bodies) == 1:
+            (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise bench.BenchError("op")
+        return "done"
+
+    monkeypatch.setattr(bench, "run_deck_once", once)
+    assert bench.run_deck(corner, "run", ".options method=trap klu\ntran 1n 2n") == "done"
+    assert " klu" in bodies[0] and " klu" not in bodies[1]
+
+
+@pytest.mark.parametrize("body, log", [
+    (".options method=trap klu", "Error: unknown subckt\n"),
+    (".options method=trap", "Error: Transient op failed\n")])
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch, body, log):
+    corner = bench.Corner("tt", 1.2, tmp_path / "header", tmp_path / "netlist", tmp_path)
+    calls = []
+
+    def once(corner, name, body, minutes, operating_point):
+        calls.append(body)
+        (tmp_path / f"{name}.log").write_text(log)
+        raise bench.BenchError("failed")
+
+    monkeypatch.setattr(bench, "run_deck_once", once)
+    with pytest.raises(bench.BenchError):
+        bench.run_deck(corner, "run", body)
+    assert len(calls) == 1

@@ -12,16 +12,29 @@ bias of a tank capacitance, is referenced to VSS. VDD reaches VCTRL only through
 conductance of cascoded sources, and reaches the tank only through the tail's output
 conductance.
 
+The varactors' gates are AC-coupled to the tank through cap_cmim and sit on VBV, a regulated
+level near 0.93 V from a bandgap-type reference of the kit's HBTs (`vbv_ref`), through 200 kOhm.
+Their source, drain and n-well are on VCTRL, so the varactor sees VGB = VBV - VCTRL, about 0.73 V
+at mid level, where its gain at the control node varies least over the corners. That is what
+holds the fine gain without a trim.
+
 ```
 WORD[17:12] ---------------------+
 WORD[11:0] --> mash11 (-1..+2) --+--> level 0..64 --> thermometer --> T[63:0]   (dco_ctrl, 450 MHz)
 
-T[63:0] --> dac_unit x64 --> dac_load (rppd) --> biquad --> VCTRL
+T[63:0] --> dac_unit x64 --> dac_load (rppd) --> biquad --> VCTRL (varactor wells)
                                                              |
 COARSE[3:0] ---------------------------------------------> dco_core <--> coil (1 nH, Q 12)
 IREF --> dco_bias --> VBP VBPC VBF VBT VBB VBG VREF             |  (AC-coupled)
+         vbv_ref  --> VBV (varactor gates)                      |
                                                              cml_buf --> OUTP, OUTN (50 fF each)
 ```
+
+Only `dco_core` is drawn (`layout/dco_core.tcl`, Magic, from the kit's device generators, 353 by
+350 um). Every bench that carries the core simulates its extraction, with Magic's per-finger
+transistors merged back into multi-finger devices and all of its capacitors kept
+(`layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated
+wire loads.
 
 ## Results
 
@@ -62,27 +75,26 @@ and `make test` prints it.
 
 The project needs `signoff`, the sign-off command installed on this machine, and only its
 verdict SIGNOFF PASS means signed off. It also needs ngspice 45, Verilator, Icarus Verilog,
-Yosys, OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with the packages in
-`requirements.txt`.
+Yosys, OpenROAD, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with
+the packages in `requirements.txt`.
 
 Run the whole DCO at the typical corner for one word and coarse code:
 
     make typ WORD=131072 COARSE=8
 
-Pass the tests. This builds the logic from source, runs the unit tests and `signoff run` on
-every configuration in `signoff/`, and prints the pending list. `.ci/run` installs what the
-project needs and then runs the same command.
+Pass the tests. This builds the logic and the drawn core from source, runs the unit tests and
+`signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run`
+installs what the project needs and then runs the same command.
 
     make test
-
-Measured on this machine (2026-12-20): `make typ` took 18.9 min at tt on one thread, one core
-transient (bias, core, coil and buffer, 35 ns) takes 7.3 s at ss_hot, and `.ci/run` took 29.2 min
-and 27.9 min on 8 cores. The whole testbench dominates CI, because each of its words takes about 20 min.
 
 | Target | What it does |
 |---|---|
 | `make typ` | the whole DCO on transistors at tt, the logic under d_cosim and Verilator, about 100 modulator cycles from the operating point |
-| `make corners` | every bench at every corner, and the DAC with 8 mismatch samples |
+| `make corners` | every bench at every corner, and the DAC, the VBV reference and the fine gain with 8 mismatch samples |
+| `make crossed` | each block's shortest testbench at the four crossed corners, recorded in `doc/crossed_corners.md` |
+| `make cv` | the gain at the control node against VGB at every corner, and `doc/varactor_cv.png` |
+| `make core` | draws the core, extracts it, and runs `signoff run` on its own configuration |
 | `make test` | unit tests, then `signoff run` on every configuration |
 | `make logic` | the Verilator library of the logic for d_cosim |
 
@@ -91,8 +103,9 @@ and 27.9 min on 8 cores. The whole testbench dominates CI, because each of its w
 | Folder | Contents |
 |---|---|
 | `design/` | one subcircuit a block, the 64-unit array, the coil model and the top with its wire loads |
+| `layout/` | the core's Magic script, its make fragment, the extraction's finger merge and the layout plot |
 | `rtl/` | the modulator and the thermometer control in SystemVerilog, with the d_cosim wrapper |
 | `benches/` | ngspice testbenches and the command benches in Python |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review, design notes and plots |
-| `tests/` | unit tests of the project's own measurements and scripts |
+| `signoff/` | the configurations, the locked limits, the pending list and the crossed corners |
+| `doc/` | the design review, the crossed corners, design notes and plots |
+| `tests/` | unit tests of the project's own measurements and scripts, and the planted faults |
