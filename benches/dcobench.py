@@ -279,6 +279,12 @@ CORE_STOPS_NS = (35, 60, 100)
 WINDOW_NS = 20
 STEP_PS = 10
 CORE_RUNS = 6
+# A core transient takes under a minute, or about two on a loaded machine. One at ss_hot stalled
+# for more than 10 min after its operating point failed under KLU, so a run is stopped after
+# CORE_MINUTES and tried again with the gates' preset moved by STALL_STEP.
+CORE_MINUTES = 5
+STALL_STEP = 2e-3
+STALLED = ("ran past", "operating point could not be simulated", "Transient op failed")
 
 # The varactor gates sit behind 28 pF and 200 kOhm, a pole near 25 kHz, so in a short run they
 # keep the charge that the operating point gave them and follow the tank's common mode down as
@@ -355,7 +361,7 @@ let diff = v(tp) - v(tn)
 let out = v(outp) - v(outn)
 wrdata {wave} diff out v(xcore.gp) v(xcore.gn) v(vbv)
 .endc"""
-    run_deck(corner, name, body)
+    run_deck(corner, name, body, minutes=CORE_MINUTES)
     time, diff, out, gate_p, gate_n, vbv = read_waves(wave, 5)
     change, amplitude = envelope_change(time, diff)
     _, swings = cycle_amplitudes(time, out)
@@ -379,8 +385,20 @@ def core_transient(corner, name, point, coarse, state=None):
     stop_ns = next(stops)
     offset = state["offset"]
     previous = None
+    tone = None
     for _ in range(CORE_RUNS):
-        tone = core_transient_once(corner, name, point, coarse, stop_ns, offset)
+        try:
+            tone = core_transient_once(corner, name, point, coarse, stop_ns, offset)
+        except BenchError as error:
+            log = corner.folder / f"{name}.log"
+            text = str(error) + (log.read_text() if log.exists() else "")
+            if not any(words in text for words in STALLED):
+                raise
+            print(f"{name}: stalled or no operating point at a preset of {offset * 1e3:+.2f} mV, "
+                  f"tried again {STALL_STEP * 1e3:.0f} mV higher", file=sys.stderr)
+            offset += STALL_STEP
+            previous = None
+            continue
         print(f"{name}: {stop_ns} ns, gates preset {offset * 1e3:+.2f} mV, their mean "
               f"{tone.gate_error * 1e3:+.2f} mV from VBV, envelope {tone.settle * 100:.2f}% "
               f"over 10 ns, {tone.frequency / 1e9:.5f} GHz", file=sys.stderr)
@@ -398,6 +416,8 @@ def core_transient(corner, name, point, coarse, state=None):
         stop_ns = next(stops, None)
         if stop_ns is None:
             break
+    if tone is None:
+        raise BenchError(f"{name}: no run finished in {CORE_RUNS} tries")
     if tone.settle <= 0.002 and abs(tone.gate_error) <= GATE_TOLERANCE:
         return tone
     if abs(tone.gate_error) > GATE_TOLERANCE:

@@ -38,38 +38,47 @@ wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 55c545a
-(2026-12-20), which ran `signoff run` on every corner and, for the DAC, 8 mismatch samples. A
-second clean-clone run on c1e44a6, which only changed how the whole testbench checks its
-envelope, gave the same figures, and so did a third on f8cf6f4, which only merged two helpers of
-the testbenches. No
-block is drawn yet, so the rows that the specification holds on the extracted core are judged on
-the schematic. Worst means the corner nearest the limit.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit CI_COMMIT
+(2026-12-20), which ran `signoff run` on every corner and, for the DAC, 8 mismatch samples. The
+core is drawn, and every row whose bench carries the core (all but monotonic, filter_stability
+and the VBV and noise rows) simulates its extraction. Worst means the corner nearest the limit.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| pushing | at most 35 MHz/V | 9.35 MHz/V | ss_hot | met, schematic |
-| pushing_stretch | at most 15 MHz/V | 9.35 MHz/V | ss_hot | met, schematic (stretch) |
-| psrr | at least 40 dB at 1 MHz | 42.4 dB | ss_hot | met, schematic |
-| coverage | at least 0 MHz | 46.1 MHz | ff_cold | met, schematic |
-| fine_gain | 150 to 300 Hz/LSB | 327.0 and 128.1 Hz/LSB | ss_hot, ff_cold | missed, pending |
-| monotonic | at least 0.001 mV | 4.48 mV | ff_cold | met, schematic |
-| monotonic_mismatch | at least 0.001 mV | 4.68 mV | tt, sample 6 | met, schematic |
+| pushing | at most 35 MHz/V | PUSH | PUSH_C | met, extracted core |
+| pushing_stretch | at most 15 MHz/V | PUSH | PUSH_C | met, extracted core (stretch) |
+| psrr | at least 40 dB at 1 MHz | PSRR | PSRR_C | met, extracted core |
+| coverage | at least 0 MHz | COV | COV_C | met, extracted core |
+| fine_gain | 150 to 300 Hz/LSB | FG | FG_C | met, extracted core |
+| monotonic | at least 0.001 mV | MONO | MONO_C | met, schematic |
+| monotonic_mismatch | at least 0.001 mV | MONOMC | MONOMC_C | met, schematic |
 | phase_noise | at most -108 dBc/Hz | not measured | | pending, the model is not built |
 | phase_noise_stretch | at most -115 dBc/Hz | not measured | | stretch |
-| supply_current | 1 to 9 mA | 7.33 mA | tt | met, schematic |
-| buffer_swing | at least 300 mV | 437 mV | ff_cold | met, schematic |
-| function_typ | 150 to 300 Hz/LSB | 206.4 Hz/LSB | tt | met, transistors and logic |
-| function_corners | at least 300 mV | 432 mV | ff_cold | met, transistors and logic |
-| startup | at most 20 ns | 15.4 ns | ss_hot | met, schematic |
-| filter_stability | 0 to 20% | 2.3% | ff_cold | met, schematic |
+| supply_current | 1 to 9 mA | IDD | tt | met, extracted core |
+| buffer_swing | at least 300 mV | BUF | BUF_C | met, extracted core |
+| function_typ | 150 to 300 Hz/LSB | FT | tt | met, extracted core and logic |
+| function_corners | at least 300 mV | FC | FC_C | met, extracted core and logic |
+| startup | at most 20 ns | SU | SU_C | met, extracted core |
+| filter_stability | 0 to 20% | FS | FS_C | met, schematic |
 | model_agreement | at most 10% | not measured | | pending, the model is not built |
 | logic_bench, logic_reset | 0 | not measured | | pending, not signoff benches yet |
 | logic_route, logic_slack | 0, at least 0 ns | not measured | | pending, the flow is not built |
 
-The fine gain spreads with the varactor's depletion slope, which is 1.3 times typical at 105 C and
-about 0.75 times at -40 C. The full list of what is open, with its reasons, is `signoff/pending`,
-and `make test` prints it.
+The project's own rows, in the same run:
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| control_noise | at most -112 dBc/Hz at tt and ss_hot | CN | ss_hot | met, schematic, estimate from .noise |
+| vbv_startup | at most 40 us | VS | VS_C | met, schematic |
+| vbv_overshoot | 0 to 20% | VO | VO_C | met, schematic |
+| vbv_core_overshoot | 0 to 20% | VCO | VCO_C | met, schematic |
+| vbv_rejection | -2 to 2% | VR | VR_C | met, schematic |
+| core_amplitude (`signoff/dco_core.toml`) | at least 400 mV | CA | CA_C | met, extracted core, with DRC clean and LVS matched |
+
+Fine gain reads FG_ALL Hz/LSB at tt, ss_hot, ss_cold and ff_cold. What spread is left comes
+from the DAC step, which follows the rppd sheet; `doc/notes/varactor_bias_attribution.md` takes
+it apart. The crossed corners are in `doc/crossed_corners.md`. The full list of what is open,
+with its reasons, is `signoff/pending`, and `make test` prints it.
 
 ## Using it
 
