@@ -61,7 +61,7 @@ tran {bench.STEP_PS}p 35n 15n {bench.STEP_PS}p
 let diff = v(tp) - v(tn)
 wrdata {wave} diff v(xcore.gp) v(xcore.gn) v(vbv) v(vctrl)
 .endc"""
-    bench.run_deck(corner, name, body)
+    bench.run_deck(corner, name, body, minutes=bench.CORE_MINUTES)
     time, diff, gate_p, gate_n, vbv, vctrl = bench.read_waves(wave, 5)
     crossings = bench.rising_crossings(time, diff)
     span = crossings[0], crossings[-1]
@@ -80,7 +80,18 @@ def presets(corner, words, coarse):
         slopes = np.ones(2)
         previous = None
         for _ in range(PRESET_RUNS):
-            errors = np.array(preset_transient(corner, f"preset{word}", point, coarse, *offsets))
+            try:
+                errors = np.array(preset_transient(corner, f"preset{word}", point, coarse, *offsets))
+            except bench.BenchError as error:
+                log = corner.folder / f"preset{word}.log"
+                text = str(error) + (log.read_text() if log.exists() else "")
+                if not any(words in text for words in bench.STALLED):
+                    raise
+                print(f"preset{word}: stalled or no operating point, gates tried again "
+                      f"{bench.STALL_STEP * 1e3:.0f} mV higher", file=sys.stderr)
+                offsets[0] += bench.STALL_STEP
+                previous = None
+                continue
             print(f"preset{word}: gates {offsets[0] * 1e3:+.2f} mV, VCTRL {offsets[1] * 1e3:+.2f} mV "
                   f"give {errors[0] * 1e3:+.2f} and {errors[1] * 1e3:+.2f} mV", file=sys.stderr)
             if np.all(np.abs(errors) <= bench.GATE_TARGET):

@@ -38,28 +38,32 @@ wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit CI_COMMIT
-(2026-12-20), which ran `signoff run` on every corner and, for the DAC, 8 mismatch samples. The
-core is drawn, and every row whose bench carries the core (all but monotonic, filter_stability
-and the VBV and noise rows) simulates its extraction. Worst means the corner nearest the limit.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ddcee9e
+(2026-12-20, 41.0 min on 8 cores), which ran `signoff run` on every corner and, for the DAC, 8
+mismatch samples. That run failed on one point: coverage at ss_hot stopped when one core
+transient stalled (`doc/notes/core_extraction_runtime.md`). Its ss_hot figure comes from
+`signoff sim signoff/gainslope_dco.toml coverage --corner ss_hot` on commit 924c61a, which tries
+such a run again, and no whole CI run of that commit has been made yet. The core is drawn, and
+every row whose bench carries the core (all but monotonic, filter_stability and the VBV and
+noise rows) simulates its extraction. Worst means the corner nearest the limit.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| pushing | at most 35 MHz/V | PUSH | PUSH_C | met, extracted core |
-| pushing_stretch | at most 15 MHz/V | PUSH | PUSH_C | met, extracted core (stretch) |
-| psrr | at least 40 dB at 1 MHz | PSRR | PSRR_C | met, extracted core |
-| coverage | at least 0 MHz | COV | COV_C | met, extracted core |
-| fine_gain | 150 to 300 Hz/LSB | FG | FG_C | met, extracted core |
-| monotonic | at least 0.001 mV | MONO | MONO_C | met, schematic |
-| monotonic_mismatch | at least 0.001 mV | MONOMC | MONOMC_C | met, schematic |
+| pushing | at most 35 MHz/V | 2.03 MHz/V | ss_cold | met, extracted core |
+| pushing_stretch | at most 15 MHz/V | 2.03 MHz/V | ss_cold | met, extracted core (stretch) |
+| psrr | at least 40 dB at 1 MHz | 50.9 dB | ss_cold | met, extracted core |
+| coverage | at least 0 MHz | 43.1 MHz | ff_cold (ss_hot: see above) | met, extracted core |
+| fine_gain | 150 to 300 Hz/LSB | 170.9 Hz/LSB | ff_cold | met, extracted core |
+| monotonic | at least 0.001 mV | 2.28 mV | ff_cold | met, schematic |
+| monotonic_mismatch | at least 0.001 mV | 2.48 mV | tt, sample 6 | met, schematic |
 | phase_noise | at most -108 dBc/Hz | not measured | | pending, the model is not built |
 | phase_noise_stretch | at most -115 dBc/Hz | not measured | | stretch |
-| supply_current | 1 to 9 mA | IDD | tt | met, extracted core |
-| buffer_swing | at least 300 mV | BUF | BUF_C | met, extracted core |
-| function_typ | 150 to 300 Hz/LSB | FT | tt | met, extracted core and logic |
-| function_corners | at least 300 mV | FC | FC_C | met, extracted core and logic |
-| startup | at most 20 ns | SU | SU_C | met, extracted core |
-| filter_stability | 0 to 20% | FS | FS_C | met, schematic |
+| supply_current | 1 to 9 mA | 7.87 mA | tt | met, extracted core |
+| buffer_swing | at least 300 mV | 437 mV | ff_cold | met, extracted core |
+| function_typ | 150 to 300 Hz/LSB | 200.5 Hz/LSB | tt | met, extracted core and logic |
+| function_corners | at least 300 mV | 433 mV | ff_cold | met, extracted core and logic |
+| startup | at most 20 ns | 13.4 ns | ss_hot | met, extracted core |
+| filter_stability | 0 to 20% | 3.1% | ff_cold | met, schematic |
 | model_agreement | at most 10% | not measured | | pending, the model is not built |
 | logic_bench, logic_reset | 0 | not measured | | pending, not signoff benches yet |
 | logic_route, logic_slack | 0, at least 0 ns | not measured | | pending, the flow is not built |
@@ -68,14 +72,15 @@ The project's own rows, in the same run:
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| control_noise | at most -112 dBc/Hz at tt and ss_hot | CN | ss_hot | met, schematic, estimate from .noise |
-| vbv_startup | at most 40 us | VS | VS_C | met, schematic |
-| vbv_overshoot | 0 to 20% | VO | VO_C | met, schematic |
-| vbv_core_overshoot | 0 to 20% | VCO | VCO_C | met, schematic |
-| vbv_rejection | -2 to 2% | VR | VR_C | met, schematic |
-| core_amplitude (`signoff/dco_core.toml`) | at least 400 mV | CA | CA_C | met, extracted core, with DRC clean and LVS matched |
+| control_noise | at most -112 dBc/Hz at tt and ss_hot | -113.0 dBc/Hz | ss_hot | met, schematic, estimate from .noise |
+| vbv_startup | at most 40 us | 21.1 us | ss_hot | met, schematic |
+| vbv_overshoot | 0 to 20% | 0.008% | ss_hot | met, schematic |
+| vbv_core_overshoot | 0 to 20% | 3.4% | ff_cold | met, schematic |
+| vbv_rejection | -2 to 2% | -0.21% | ss_cold | met, schematic |
+| core_amplitude (`signoff/dco_core.toml`, SIGNOFF PASS) | at least 400 mV | 534 mV | ss_hot | met, extracted core, with DRC clean and LVS matched |
 
-Fine gain reads FG_ALL Hz/LSB at tt, ss_hot, ss_cold and ff_cold. What spread is left comes
+Fine gain reads 204.8, 226.9, 201.0 and 170.9 Hz/LSB at tt, ss_hot, ss_cold and ff_cold, and
+pushing 0.20, 0.99, 2.03 and 1.71 MHz/V. What spread is left comes
 from the DAC step, which follows the rppd sheet; `doc/notes/varactor_bias_attribution.md` takes
 it apart. The crossed corners are in `doc/crossed_corners.md`. The full list of what is open,
 with its reasons, is `signoff/pending`, and `make test` prints it.
@@ -96,6 +101,11 @@ Pass the tests. This builds the logic and the drawn core from source, runs the u
 installs what the project needs and then runs the same command.
 
     make test
+
+Measured on this machine (2026-12-20): `.ci/run` took 41.0 min on 8 cores on a clean clone of
+ddcee9e, against the 30 min that CI aims at, and `signoff run` on the models configuration spent
+40 of them, mostly in coverage's 48 core transients a corner and the whole testbench. A core
+transient on the extracted core takes about 14 s at tt on one thread, and `make core` about 4 min.
 
 | Target | What it does |
 |---|---|

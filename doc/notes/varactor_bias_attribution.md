@@ -43,3 +43,8 @@ The hot curve flattens above 0.70 V while the cold ones keep rising, so the corn
 comes from the DAC step, which follows the rppd sheet (0.89 to 1.12 of typical), because the
 specification references the DAC to a bench current. ss_cold has the lowest Kv because its VGB
 at level 32 lands on the cold curve's steep part at 0.71 V.
+
+On the drawn core's extraction the tank carries about 0.6 pF more, the code nearest 1.8 GHz
+moves down by one or two, and the fine gain reads 204.8, 226.9, 201.0 and 170.9 Hz/LSB at tt,
+ss_hot, ss_cold and ff_cold (CI run of ddcee9e, 2026-12-20). That is inside the row and inside
+the target of 170 to 265, but ff_cold lies only 0.9 Hz/LSB above the target's lower end.
