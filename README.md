@@ -52,7 +52,7 @@ noise rows) simulates its extraction. Worst means the corner nearest the limit.
 | pushing | at most 35 MHz/V | 2.03 MHz/V | ss_cold | met, extracted core |
 | pushing_stretch | at most 15 MHz/V | 2.03 MHz/V | ss_cold | met, extracted core (stretch) |
 | psrr | at least 40 dB at 1 MHz | 50.9 dB | ss_cold | met, extracted core |
-| coverage | at least 0 MHz | 43.1 MHz | ff_cold (ss_hot: see above) | met, extracted core |
+| coverage | at least 0 MHz | 43.1 MHz | ff_cold (ss_hot 93.7 MHz, see above) | met, extracted core |
 | fine_gain | 150 to 300 Hz/LSB | 170.9 Hz/LSB | ff_cold | met, extracted core |
 | monotonic | at least 0.001 mV | 2.28 mV | ff_cold | met, schematic |
 | monotonic_mismatch | at least 0.001 mV | 2.48 mV | tt, sample 6 | met, schematic |
