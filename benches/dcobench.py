@@ -286,6 +286,12 @@ CORE_MINUTES = 5
 STALL_STEP = 2e-3
 STALLED = ("ran past", "operating point could not be simulated", "Transient op failed")
 
+
+def stalled(error, log):
+    """Whether a failed run stalled or found no operating point, from its error and its log."""
+    text = str(error) + (log.read_text() if log.exists() else "")
+    return any(words in text for words in STALLED)
+
 # The varactor gates sit behind 28 pF and 200 kOhm, a pole near 25 kHz, so in a short run they
 # keep the charge that the operating point gave them and follow the tank's common mode down as
 # the oscillation grows. In silicon they settle back on VBV. Each run therefore starts its gates
@@ -390,9 +396,7 @@ def core_transient(corner, name, point, coarse, state=None):
         try:
             tone = core_transient_once(corner, name, point, coarse, stop_ns, offset)
         except BenchError as error:
-            log = corner.folder / f"{name}.log"
-            text = str(error) + (log.read_text() if log.exists() else "")
-            if not any(words in text for words in STALLED):
+            if not stalled(error, corner.folder / f"{name}.log"):
                 raise
             print(f"{name}: stalled or no operating point at a preset of {offset * 1e3:+.2f} mV, "
                   f"tried again {STALL_STEP * 1e3:.0f} mV higher", file=sys.stderr)

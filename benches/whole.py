@@ -83,9 +83,7 @@ def presets(corner, words, coarse):
             try:
                 errors = np.array(preset_transient(corner, f"preset{word}", point, coarse, *offsets))
             except bench.BenchError as error:
-                log = corner.folder / f"preset{word}.log"
-                text = str(error) + (log.read_text() if log.exists() else "")
-                if not any(words in text for words in bench.STALLED):
+                if not bench.stalled(error, corner.folder / f"preset{word}.log"):
                     raise
                 print(f"preset{word}: stalled or no operating point, gates tried again "
                       f"{bench.STALL_STEP * 1e3:.0f} mV higher", file=sys.stderr)
