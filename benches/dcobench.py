@@ -315,9 +315,16 @@ def coarse_sources(coarse, vdd):
                      for bit in range(4))
 
 
+# VBV in core transients: the reference's own output at the point's operating point (its corner,
+# supply and mismatch sample), from a source. Behind its 538 kOhm and 43 pF filter VBV does not move
+# within a run of 100 ns, and the reference's 160 HBTs made each core transient about five times
+# slower (22 s against 4 s for one run at ss_hot) and failed the KLU operating point about once in
+# eight runs there. The whole testbench, psrr and vbv_ref's own bench keep the reference itself.
+
+
 def core_circuit(point, coarse, control=None):
-    """Bias, VBV reference, core, coil and buffer with its loads, VCTRL from a source unless
-    other lines drive it."""
+    """Bias, core, coil and buffer with its loads, VBV at the reference's operating point, VCTRL
+    from a source unless other lines drive it."""
     bits = " ".join(f"c{bit}" for bit in range(4))
     if control is None:
         control = f"vctrlsrc vset 0 {point.vctrl}\nrctrl vset vctrl {CONTROL_SOURCE_OHM}"
@@ -326,7 +333,7 @@ vsup vdd 0 {point.vdd}
 iref 0 iref 10u
 {control}
 xbias vdd 0 iref vbp vbpc vbf vbt vbb vbg vref dco_bias
-xvbv vdd 0 vbv vbv_ref
+vvbvsrc vbv 0 {point.vbv}
 xcore vdd 0 vbt vbv vctrl vref {bits} tp tn ct dco_core
 xcoil tp tn ct coil
 xbuffer vdd 0 vbb vbg tp tn outp outn cml_buf

@@ -26,4 +26,6 @@ code 3 at level 62 failed under KLU, and the SPARSE rerun stalled for more than 
 ddcee9e, 2026-12-20; the same SPARSE deck alone was still running after 10 min). The same deck with
 the gates' preset 2 mV higher converged under KLU and ran in 14 s. A core transient is now stopped
 after 5 min, and a run that stalls or finds no operating point is tried again with its preset
-2 mV higher, within the same limit of six runs. This was not yet confirmed by a whole CI run.
+2 mV higher, within the same limit of six runs.
+
+The reference's HBTs then left the core transients altogether (the note "Coverage at ss_hot came within 2 min of its time limit").
