@@ -26,7 +26,7 @@ where it has run.
      - While reset is asserted, T carries the thermometer code of WORD[17:12] with the MASH
        state at 0. The whole testbench presets the thermometer lines at the operating point
        with a digital source OR-ed with the logic, released once the logic drives the same code.
-     - whole prints VCTRL's drift over its window. At tt the whole circuit read 206.4 Hz/LSB against 205.8 from fine_gain in the first revision (CI run of 55c545a). In the second revision, with VCTRL and the varactor gates preset too, it reads 200.5 against 204.8, and VCTRL drifts 0.97 mV over the window (CI run of ddcee9e, 2026-12-20).
+     - whole prints VCTRL's drift over its window. At tt the whole circuit read 206.4 Hz/LSB against 205.8 from fine_gain in the first revision (CI run of 55c545a). In the second revision, with VCTRL and the varactor gates preset too, it reads 200.5 against 205.8, and VCTRL drifts 0.98 mV over the window (CI run of aabcac6, 2026-12-20).
    * - R2
      - Every stimulus of the core is common mode, so a short run never starts the differential
        mode, or measures a growing envelope. Amplitude moves f by about 1 MHz.
@@ -133,26 +133,29 @@ where it has run.
        reference's overshoot and on start-up. dVBV/dVDD reads -0.21 to 0.07%, start-up 9.2 to
        21.1 us, the regulator's overshoot under 0.01% and the reference loop's under 3.4% over
        the four corners, and pushing 0.20 to 2.03 MHz/V on the extracted core (CI run of
-       ddcee9e, 2026-12-20).
+       aabcac6, 2026-12-20).
    * - V2
      - Short core transients measure the gates away from where they settle. The tank's common
        mode falls 0.06 to 0.12 V as the oscillation starts and the gates follow, so a 35 ns run
        reads VGB 50 to 100 mV low and the fine gain 10 to 21% low.
      - serious
-     - Every core transient presets its gates with .ic so that their mean over whole tank cycles
-       sits on VBV, repeats a run that misses, and reports no frequency past 3 mV. The whole
-       testbench presets the gates and VCTRL from short transients with the biquad.
+     - Every core transient presets its gates, by current sources that stop at the start, so
+       that their mean over whole tank cycles sits on VBV, repeats a run that misses, and
+       reports no frequency past 3 mV. The whole testbench presets the gates and VCTRL from
+       short transients with the biquad.
      - fine_gain, coverage, pushing, startup, buffer and whole print the gates' mean minus VBV.
-       It reads -0.27 to +0.05 mV in fine_gain at the four corners, and -0.12 to -0.01 mV in
-       the whole circuit (CI run of ddcee9e, 2026-12-20; doc/notes/core_gate_preset.md).
+       It reads -0.28 to +0.05 mV in fine_gain at the four corners, and -0.19 to -0.07 mV in
+       the whole circuit (CI run of aabcac6, 2026-12-20; doc/notes/core_gate_preset.md).
    * - V3
      - VBV and VCTRL from the same rppd sheet move VGB at level 32 by ±70 mV, and the fine gain
        spreads 1.75 to 1.
      - serious
      - VBV comes from a bandgap-type reference whose level rests on rppd ratios alone.
      - fine_gain prints VGB at level 32, Kv and the DAC step. On the extracted core VGB reads 709
-       to 743 mV, Kv 290 to 323 MHz/V and the fine gain 170.9 to 226.9 Hz/LSB, a spread of 1.33
-       (CI run of ddcee9e, 2026-12-20). make crossed runs the crossed corners on the schematic,
+       to 743 mV, Kv 290 to 325 MHz/V and the fine gain 172.2 to 227.3 Hz/LSB, a spread of 1.32
+       (CI run of aabcac6, 2026-12-20). Over 8 mismatch samples at tt VBV spreads 927.7 to
+       934.8 mV and the fine gain 190.9 to 206.0 Hz/LSB (signoff sim of fine_gain with 8
+       samples on aabcac6, 2026-12-20). make crossed runs the crossed corners on the schematic,
        185.6 to 260.1 Hz/LSB (doc/crossed_corners.md).
    * - V4
      - The larger Kv leaves the phase-noise row no margin. The filter's 14.5 nV/rtHz gives about
@@ -188,7 +191,7 @@ where it has run.
        to the tail.
      - startup and buffer print the settled amplitude and the buffer's tail headroom. The tank
        settles near 590 mV differential peak at COARSE 7 and level 32 at tt on the extracted
-       core, and the buffer's tail keeps 110 to 130 mV of headroom (CI run of ddcee9e,
+       core, and the buffer's tail keeps 110 to 130 mV of headroom (CI run of aabcac6,
        2026-12-20).
    * - C2
      - d_cosim reads bits 32 and up of a wider output port back as bits 0 to 31, so a wrapper
@@ -196,5 +199,5 @@ where it has run.
      - serious
      - The wrapper of the logic has one input vector and two 32-bit output vectors.
      - tests/logic checks the harness against the bit-true model, and the whole testbench
-       reads 200.5 Hz/LSB at tt against 204.8 from fine_gain, 2.1% apart (CI run of ddcee9e,
+       reads 200.5 Hz/LSB at tt against 205.8 from fine_gain, 2.6% apart (CI run of aabcac6,
        2026-12-20).

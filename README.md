@@ -38,22 +38,22 @@ wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ddcee9e
-(2026-12-20, 41.0 min on 8 cores), which ran `signoff run` on every corner and, for the DAC, 8
-mismatch samples. That run failed on one point: coverage at ss_hot stopped when one core
-transient stalled (`doc/notes/core_extraction_runtime.md`). Its ss_hot figure comes from
-`signoff sim signoff/gainslope_dco.toml coverage --corner ss_hot` on commit 924c61a, which tries
-such a run again, and no whole CI run of that commit has been made yet. The core is drawn, and
+Every figure below comes from one run of `.ci/run` on a clean clone of commit aabcac6
+(2026-12-20, 26.0 min on 8 cores), which ran `signoff run` on every corner and, for the DAC, 8
+mismatch samples; it ended SIGNOFF OPEN, with only the pending rows open. The core is drawn, and
 every row whose bench carries the core (all but monotonic, filter_stability and the VBV and
-noise rows) simulates its extraction. Worst means the corner nearest the limit.
+noise rows) simulates its extraction. The core transients take VBV from a source at the
+reference's own operating point; the whole testbench carries the reference itself
+(`doc/notes/core_transient_vbv_source.md`). Worst means the corner nearest the limit; for the
+overshoot rows, whose lower limit of 0 only asks for a measured figure, the largest overshoot.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
 | pushing | at most 35 MHz/V | 2.03 MHz/V | ss_cold | met, extracted core |
 | pushing_stretch | at most 15 MHz/V | 2.03 MHz/V | ss_cold | met, extracted core (stretch) |
 | psrr | at least 40 dB at 1 MHz | 50.9 dB | ss_cold | met, extracted core |
-| coverage | at least 0 MHz | 43.1 MHz | ff_cold (ss_hot 93.7 MHz, see above) | met, extracted core |
-| fine_gain | 150 to 300 Hz/LSB | 170.9 Hz/LSB | ff_cold | met, extracted core |
+| coverage | at least 0 MHz | 43.7 MHz | ff_cold | met, extracted core |
+| fine_gain | 150 to 300 Hz/LSB | 172.2 Hz/LSB | ff_cold | met, extracted core |
 | monotonic | at least 0.001 mV | 2.28 mV | ff_cold | met, schematic |
 | monotonic_mismatch | at least 0.001 mV | 2.48 mV | tt, sample 6 | met, schematic |
 | phase_noise | at most -108 dBc/Hz | not measured | | pending, the model is not built |
@@ -79,8 +79,10 @@ The project's own rows, in the same run:
 | vbv_rejection | -2 to 2% | -0.21% | ss_cold | met, schematic |
 | core_amplitude (`signoff/dco_core.toml`, SIGNOFF PASS) | at least 400 mV | 534 mV | ss_hot | met, extracted core, with DRC clean and LVS matched |
 
-Fine gain reads 204.8, 226.9, 201.0 and 170.9 Hz/LSB at tt, ss_hot, ss_cold and ff_cold, and
-pushing 0.20, 0.99, 2.03 and 1.71 MHz/V. What spread is left comes
+Fine gain reads 205.8, 227.3, 201.1 and 172.2 Hz/LSB at tt, ss_hot, ss_cold and ff_cold, and
+pushing 0.20, 1.01, 2.03 and 1.73 MHz/V. Over 8 mismatch samples at tt the fine gain reads 190.9
+to 206.0 Hz/LSB and VBV 927.7 to 934.8 mV (`signoff sim signoff/gainslope_dco.toml fine_gain
+--corner tt --samples 8` on aabcac6, `doc/notes/vbv_ref_mismatch.md`). What spread is left comes
 from the DAC step, which follows the rppd sheet; `doc/notes/varactor_bias_attribution.md` takes
 it apart. The crossed corners are in `doc/crossed_corners.md`. The full list of what is open,
 with its reasons, is `signoff/pending`, and `make test` prints it.
@@ -102,10 +104,11 @@ installs what the project needs and then runs the same command.
 
     make test
 
-Measured on this machine (2026-12-20): `.ci/run` took 41.0 min on 8 cores on a clean clone of
-ddcee9e, against the 30 min that CI aims at, and `signoff run` on the models configuration spent
-40 of them, mostly in coverage's 48 core transients a corner and the whole testbench. A core
-transient on the extracted core takes about 14 s at tt on one thread, and `make core` about 4 min.
+Measured on this machine (2026-12-20): `.ci/run` took 26.0 min on 8 cores on a clean clone of
+aabcac6, against the 30 min that CI aims at, and `signoff run` on the models configuration spent
+25 of them, most in the whole testbench, which starts about 10 min in and takes about 14 min at
+tt. A 35 ns core transient on the extracted core takes about 4 s on one thread, and `make core`
+about 6 min.
 
 | Target | What it does |
 |---|---|

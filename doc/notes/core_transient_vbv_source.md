@@ -21,4 +21,5 @@ deck, in psrr, in its own bench and in the whole testbench, which therefore stil
 start-up, its current and its supply coupling.
 
 Coverage at ss_hot then took 2.5 min on its own, with no operating point failed, and read
-93.6 MHz (`signoff sim signoff/gainslope_dco.toml coverage --corner ss_hot`, 2026-12-20).
+93.6 MHz (`signoff sim signoff/gainslope_dco.toml coverage --corner ss_hot` on aabcac6, 2026-12-20), and the
+next clean-clone run of `.ci/run` took 26.0 min in all (CI run of aabcac6, 2026-12-20).

@@ -47,4 +47,6 @@ at level 32 lands on the cold curve's steep part at 0.71 V.
 On the drawn core's extraction the tank carries about 0.6 pF more, the code nearest 1.8 GHz
 moves down by one or two, and the fine gain reads 204.8, 226.9, 201.0 and 170.9 Hz/LSB at tt,
 ss_hot, ss_cold and ff_cold (CI run of ddcee9e, 2026-12-20). That is inside the row and inside
-the target of 170 to 265, but ff_cold lies only 0.9 Hz/LSB above the target's lower end.
+the target of 170 to 265, but ff_cold lies only 0.9 Hz/LSB above the target's lower end. With VBV
+from a source at the reference's operating point in the core transients, the same rows read
+205.8, 227.3, 201.1 and 172.2 Hz/LSB (CI run of aabcac6, 2026-12-20).

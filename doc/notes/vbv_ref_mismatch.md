@@ -12,9 +12,10 @@ amplifier's input pair to 10/40 um. The bench's 8 samples at tt now spread 923.3
 (sigma 3.4 mV). More HBTs would buy little, since four times the count halves only the HBT
 share.
 
-With fine_gain run on 8 fixed-seed mismatch samples at tt (every device of the bias, reference,
-DAC, filter, drawn core and buffer), VBV spread 927.7 to 934.8 mV (sigma 2.54 mV) and VGB at
+With fine_gain run on 8 fixed-seed mismatch samples at tt (the kit's mismatch models of its MOS
+devices, resistors, capacitors and HBTs, in the bias, reference, DAC, filter, drawn core and
+buffer), VBV spread 927.7 to 934.8 mV (sigma 2.54 mV) and VGB at
 level 32 721.7 to 729.6 mV; the fine gain read 190.9 to 206.0 Hz/LSB (sigma 5.1), the lowest
 at sample 3, where the coarse search chose code 8 rather than 7 (`signoff sim
-signoff/gainslope_dco.toml fine_gain --corner tt --samples 8` on the commit after 6cb1c92,
+signoff/gainslope_dco.toml fine_gain --corner tt --samples 8` on aabcac6,
 2026-12-20). The nominal run read 205.8 Hz/LSB at code 7.
