@@ -3,12 +3,14 @@
 A clean-clone run of `.ci/run` on 6cb1c92 (2026-12-20, 46.8 min on 8 cores) passed, but coverage
 at ss_hot took 28.4 min against the bench's 30-min limit, and CI on the same commit failed after
 48.8 min. The part of CI's output on record does not name the row that failed; a time-out of
-coverage at ss_hot is the likely cause, not a confirmed one. In the local run, 9 core transients
-of coverage at ss_hot had their operating point fail under KLU and ran again with SPARSE, and two
-of them stalled and were tried again with the gates' preset moved.
+coverage at ss_hot is the likely cause, not a confirmed one. Fourteen minutes into the local run,
+the logs of the benches then running held 7 core transients whose operating point had failed
+under KLU and run again with SPARSE, and 2 that had stalled and were tried again with the gates'
+preset moved; the logs were not read again at the end of the run.
 
-Every failed operating point named nodes of the VBV reference (`xvbv.q2`, a mirror's noise node):
-the 160 HBT instances with self-heating. A copy of one coverage deck at ss_hot took 22.2 s with
+The one failed run whose log was read (code 3 at level 62, ss_hot, from an earlier coverage run)
+named nodes of the VBV reference in its singular-matrix warnings (`xvbv.q2`, a mirror's noise
+node), whose 160 HBT instances carry self-heating. A copy of one coverage deck at ss_hot took 22.2 s with
 the reference and 4.1 s with VBV from a source at the reference's operating point, 0.1 MHz apart
 in frequency and with the same gate error within 0.03 mV (scratch copies of code 3 at level 62,
 2026-12-20).
