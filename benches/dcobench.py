@@ -133,10 +133,16 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-# KLU factors the extracted core three times faster than SPARSE, but its operating point with the
-# VBV reference's HBTs failed once at ss_hot where SPARSE converges.
+# KLU factors the extracted core three times faster than SPARSE, but at ss_hot the operating point
+# of a deck that carries the VBV reference's HBTs failed under it for some runs, where SPARSE
+# converges.
 KLU = " klu"
 OPERATING_POINT_FAILED = ("Transient op failed", "operating point could not be simulated")
+
+
+def failed_under_klu(body, log):
+    """Whether a deck asked for KLU and its log says that its operating point failed."""
+    return KLU in body and any(words in log for words in OPERATING_POINT_FAILED)
 
 
 def run_deck(corner, name, body, minutes=10, operating_point=False):
@@ -145,8 +151,7 @@ def run_deck(corner, name, body, minutes=10, operating_point=False):
     try:
         return run_deck_once(corner, name, body, minutes, operating_point)
     except BenchError:
-        log = (corner.folder / f"{name}.log").read_text()
-        if KLU not in body or not any(words in log for words in OPERATING_POINT_FAILED):
+        if not failed_under_klu(body, (corner.folder / f"{name}.log").read_text()):
             raise
     print(f"{name}: the operating point failed under KLU, run again with SPARSE", file=sys.stderr)
     return run_deck_once(corner, name, body.replace(KLU, ""), minutes, operating_point)
@@ -279,18 +284,9 @@ CORE_STOPS_NS = (35, 60, 100)
 WINDOW_NS = 20
 STEP_PS = 10
 CORE_RUNS = 6
-# A core transient takes under a minute, or about two on a loaded machine. One at ss_hot stalled
-# for more than 10 min after its operating point failed under KLU, so a run is stopped after
-# CORE_MINUTES and tried again with the gates' preset moved by STALL_STEP.
+# A core transient takes seconds, or about a minute on a loaded machine; one that runs past
+# CORE_MINUTES fails its bench.
 CORE_MINUTES = 5
-STALL_STEP = 2e-3
-STALLED = ("ran past", "operating point could not be simulated", "Transient op failed")
-
-
-def stalled(error, log):
-    """Whether a failed run stalled or found no operating point, from its error and its log."""
-    text = str(error) + (log.read_text() if log.exists() else "")
-    return any(words in text for words in STALLED)
 
 # The varactor gates sit behind 28 pF and 200 kOhm, a pole near 25 kHz, so in a short run they
 # keep the charge that the operating point gave them and follow the tank's common mode down as
@@ -398,18 +394,8 @@ def core_transient(corner, name, point, coarse, state=None):
     stop_ns = next(stops)
     offset = state["offset"]
     previous = None
-    tone = None
     for _ in range(CORE_RUNS):
-        try:
-            tone = core_transient_once(corner, name, point, coarse, stop_ns, offset)
-        except BenchError as error:
-            if not stalled(error, corner.folder / f"{name}.log"):
-                raise
-            print(f"{name}: stalled or no operating point at a preset of {offset * 1e3:+.2f} mV, "
-                  f"tried again {STALL_STEP * 1e3:.0f} mV higher", file=sys.stderr)
-            offset += STALL_STEP
-            previous = None
-            continue
+        tone = core_transient_once(corner, name, point, coarse, stop_ns, offset)
         print(f"{name}: {stop_ns} ns, gates preset {offset * 1e3:+.2f} mV, their mean "
               f"{tone.gate_error * 1e3:+.2f} mV from VBV, envelope {tone.settle * 100:.2f}% "
               f"over 10 ns, {tone.frequency / 1e9:.5f} GHz", file=sys.stderr)
@@ -427,8 +413,6 @@ def core_transient(corner, name, point, coarse, state=None):
         stop_ns = next(stops, None)
         if stop_ns is None:
             break
-    if tone is None:
-        raise BenchError(f"{name}: no run finished in {CORE_RUNS} tries")
     if tone.settle <= 0.002 and abs(tone.gate_error) <= GATE_TOLERANCE:
         return tone
     if abs(tone.gate_error) > GATE_TOLERANCE:
@@ -519,7 +503,6 @@ def report(name, value, digits=5):
 
 def main(measure):
     """Runs a bench's measurement and exits non-zero on any failure."""
-    import sys
     try:
         measure(Corner.from_environment())
     except (BenchError, OSError, ValueError) as error:

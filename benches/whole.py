@@ -80,16 +80,7 @@ def presets(corner, words, coarse):
         slopes = np.ones(2)
         previous = None
         for _ in range(PRESET_RUNS):
-            try:
-                errors = np.array(preset_transient(corner, f"preset{word}", point, coarse, *offsets))
-            except bench.BenchError as error:
-                if not bench.stalled(error, corner.folder / f"preset{word}.log"):
-                    raise
-                print(f"preset{word}: stalled or no operating point, gates tried again "
-                      f"{bench.STALL_STEP * 1e3:.0f} mV higher", file=sys.stderr)
-                offsets[0] += bench.STALL_STEP
-                previous = None
-                continue
+            errors = np.array(preset_transient(corner, f"preset{word}", point, coarse, *offsets))
             print(f"preset{word}: gates {offsets[0] * 1e3:+.2f} mV, VCTRL {offsets[1] * 1e3:+.2f} mV "
                   f"give {errors[0] * 1e3:+.2f} and {errors[1] * 1e3:+.2f} mV", file=sys.stderr)
             if np.all(np.abs(errors) <= bench.GATE_TARGET):
@@ -128,7 +119,7 @@ def run_words(corner, words, coarse, presets, minutes=45):
                 raise bench.BenchError(f"{folder.name}: ngspice ran past {minutes} min") from None
             log.close()
             text = (folder / "whole.log").read_text()
-            if code != 0 and any(words in text for words in bench.OPERATING_POINT_FAILED):
+            if code != 0 and bench.failed_under_klu((folder / "whole.sp").read_text(), text):
                 code, text = rerun_without_klu(folder, minutes)
             bench.check_log(folder.name, code, text, folder / "whole.log")
     finally:
@@ -143,7 +134,7 @@ def rerun_without_klu(folder, minutes):
     """The word again with SPARSE, after its operating point failed under KLU."""
     print(f"{folder.name}: the operating point failed under KLU, run again with SPARSE", file=sys.stderr)
     deck_path = folder / "whole.sp"
-    deck_path.write_text(deck_path.read_text().replace(".options method=trap klu", ".options method=trap"))
+    deck_path.write_text(deck_path.read_text().replace(bench.KLU, ""))
     try:
         result = subprocess.run(["ngspice", "-b", "whole.sp"], cwd=folder, capture_output=True,
                                 text=True, timeout=60 * minutes)

@@ -203,30 +203,13 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch, body, log):
     assert len(calls) == 1
 
 
-def test_a_stalled_core_transient_is_tried_again_with_the_preset_moved(tmp_path, monkeypatch):
-    corner = bench.Corner("tt", 1.2, tmp_path / "header", tmp_path / "netlist", tmp_path)
-    offsets = []
-
-    def once(corner, name, point, coarse, stop_ns, offset, window_ns=20):
-        offsets.append(offset)
-        if len(offsets) == 1:
-            raise bench.BenchError(f"{name}: ngspice ran past 5 min")
-        return bench.Tone(1.8e9, 0.3, 0.001, 0.4, 0.0, offset)
-
-    monkeypatch.setattr(bench, "core_transient_once", once)
-    point = bench.Point(32, 1.2, 0.2, 0.93)
-    tone = bench.core_transient(corner, "run", point, 8, bench.gate_state())
-    assert tone.frequency == 1.8e9
-    assert offsets[1] == pytest.approx(offsets[0] + bench.STALL_STEP)
-
-
 def test_another_core_transient_failure_is_not_tried_again(tmp_path, monkeypatch):
     corner = bench.Corner("tt", 1.2, tmp_path / "header", tmp_path / "netlist", tmp_path)
     calls = []
 
     def once(*args, **kwargs):
         calls.append(1)
-        raise bench.BenchError("run: 'Error' in run.log")
+        raise bench.BenchError("run: ngspice ran past 5 min")
 
     monkeypatch.setattr(bench, "core_transient_once", once)
     with pytest.raises(bench.BenchError):

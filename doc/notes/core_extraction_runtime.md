@@ -28,4 +28,8 @@ the gates' preset 2 mV higher converged under KLU and ran in 14 s. A core transi
 after 5 min, and a run that stalls or finds no operating point is tried again with its preset
 2 mV higher, within the same limit of six runs.
 
-The reference's HBTs then left the core transients altogether (the note "Coverage at ss_hot came within 2 min of its time limit").
+The reference's HBTs then left the core transients altogether (the note "Coverage at ss_hot came
+within 2 min of its time limit"). With its cause gone, the retry with a moved preset was taken out
+again, in the core transients and in the whole testbench's presets: a core transient that runs
+past 5 min now fails its bench. The SPARSE rerun after a failed KLU operating point stays, in one
+check shared by the decks and the whole testbench, which still carries the reference.

@@ -25,3 +25,7 @@ start-up, its current and its supply coupling.
 Coverage at ss_hot then took 2.5 min on its own, with no operating point failed, and read
 93.6 MHz (`signoff sim signoff/gainslope_dco.toml coverage --corner ss_hot` on aabcac6, 2026-12-20), and the
 next clean-clone run of `.ci/run` took 26.0 min in all (CI run of aabcac6, 2026-12-20).
+
+In the second clean-clone CI run after the change (7aca164), no bench's log held a SPARSE rerun
+or a stalled run; the first run's logs were not searched. The retry with the gates' preset moved
+2 mV, added for the stalls, was then taken out.
