@@ -40,7 +40,9 @@ wire loads.
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit aabcac6
 (2026-12-20, 26.0 min on 8 cores), which ran `signoff run` on every corner and, for the DAC, 8
-mismatch samples; it ended SIGNOFF OPEN, with only the pending rows open. The core is drawn, and
+mismatch samples; it ended SIGNOFF OPEN, with only the pending rows open. A clean-clone run of
+628b48b, which takes the stall retry back out (`doc/notes/core_extraction_runtime.md`), gave the
+same values, value for value, in 25.2 min. The core is drawn, and
 every row whose bench carries the core (all but monotonic, filter_stability and the VBV and
 noise rows) simulates its extraction. The core transients take VBV from a source at the
 reference's own operating point; the whole testbench carries the reference itself
