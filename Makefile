@@ -41,8 +41,17 @@ core:
 	$(MAKE) --no-print-directory core-netlist
 	signoff run signoff/dco_core.toml
 
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# the model at tt, and its phase-noise spectrum
+MODEL_RUN := build/signoff/gainslope_dco.sim.model/spec/model/tt
+model:
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	python3 doc/plot_phase_noise.py $(MODEL_RUN)/phase_noise.csv --out doc/phase_noise.png
+
+# the datasheet from a finished signoff run, e.g. make datasheet RUN="clean-clone .ci/run of 628b48b, 2026-12-20"
+RUNDIR ?= build/signoff/gainslope_dco
+RUN ?=
+datasheet:
+	python3 doc/datasheet.py $(RUNDIR) --run "$(RUN)"
 
 unit:
 	python3 -m pytest -q tests

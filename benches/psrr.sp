@@ -177,6 +177,7 @@ if npoints = 71
   let vbv_1meg = rejection_vbv[60]
   echo "rejection_vbv_dc_db = $&vbv_dc"
   echo "rejection_vbv_db = $&vbv_1meg"
+  wrdata psrr_sweep.txt rejection rejection_vbv
 else
   echo "psrr: the AC sweep stopped early"
 end

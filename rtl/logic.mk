@@ -4,7 +4,7 @@ LOGIC_BUILD := build/logic
 LOGIC_SOURCES := rtl/dco_ctrl_cosim.v rtl/dco_ctrl.sv rtl/mash11.sv
 LOGIC_MODEL := $(LOGIC_BUILD)/dco_ctrl_cosim.so
 
-.PHONY: logic logic-test
+.PHONY: logic logic-test logic-flow
 
 logic: $(LOGIC_MODEL)
 
@@ -23,3 +23,8 @@ $(LOGIC_MODEL): $(LOGIC_SOURCES) rtl/logic.mk
 
 logic-test:
 	python3 -m pytest -q tests/logic
+
+# the stock OpenROAD flow and its slack at both corners, as the signoff bench mash_flow runs it
+logic-flow:
+	mkdir -p $(LOGIC_BUILD)
+	SIGNOFF_DIR=$(abspath $(LOGIC_BUILD)) python3 benches/mash_flow.py

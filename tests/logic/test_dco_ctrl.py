@@ -8,12 +8,12 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
 import dco_ctrl_model as model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "rtl" / "mash11.sv", ROOT / "rtl" / "dco_ctrl.sv"]
-BENCH = ROOT / "tests" / "logic" / "dco_ctrl_tb.sv"
+BENCH = ROOT / "benches" / "dco_ctrl_tb.sv"
 
 # words of the whole-circuit testbench and the range ends
 WORD_24_5 = 24 * 4096 + 2048

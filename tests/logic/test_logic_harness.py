@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
 import dco_ctrl_model as model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -42,9 +42,10 @@ module dco_ctrl_tb;
 
       if (expected[index][64] === 1'b1) begin
         checked++;
-        for (int bit_index = 0; bit_index < 64; bit_index++)
-          if ($isunknown(t[bit_index]))
-            unknown_bits++;
+        if ($isunknown(t))
+          for (int bit_index = 0; bit_index < 64; bit_index++)
+            if ($isunknown(t[bit_index]))
+              unknown_bits++;
         if (t !== expected[index][63:0]) begin
           mismatches++;
           if (mismatches <= 10)

@@ -1,0 +1,2 @@
+.subckt biquad VDD VSS
+.ends

@@ -1,0 +1,3 @@
+* dco_core, extracted
+.subckt dco_core VDD VSS
+.ends

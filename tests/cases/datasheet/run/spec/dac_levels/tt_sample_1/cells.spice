@@ -1,0 +1,3 @@
+* cells
+.subckt biquad VDD VSS
+.ends

@@ -1,0 +1,5 @@
+* cells
+.subckt dco_core VDD VSS
+.ends
+.subckt biquad VDD VSS
+.ends

@@ -119,6 +119,9 @@ about 6 min.
 | `make crossed` | each block's shortest testbench at the four crossed corners, recorded in `doc/crossed_corners.md` |
 | `make cv` | the gain at the control node against VGB at every corner, and `doc/varactor_cv.png` |
 | `make core` | draws the core, extracts it, and runs `signoff run` on its own configuration |
+| `make model` | the model at tt, and its phase-noise spectrum in `doc/phase_noise.png` |
+| `make datasheet` | `doc/datasheet.md` from a finished signoff run: `make datasheet RUNDIR=build/signoff/gainslope_dco RUN="what run it was"` |
+| `make logic-flow` | the logic through the kit's stock OpenROAD flow into `build/logic/flow` |
 | `make test` | unit tests, then `signoff run` on every configuration |
 | `make logic` | the Verilator library of the logic for d_cosim |
 
@@ -129,6 +132,8 @@ about 6 min.
 | `design/` | one subcircuit a block, the 64-unit array, the coil model and the top with its wire loads |
 | `layout/` | the core's Magic script, its make fragment, the extraction's finger merge and the layout plot |
 | `rtl/` | the modulator and the thermometer control in SystemVerilog, with the d_cosim wrapper |
+| `flow/` | the logic's settings and constraints for the kit's stock OpenROAD flow |
+| `model/` | the Python model of frequency, fine gain and phase noise, and the logic's bit-true model |
 | `benches/` | ngspice testbenches and the command benches in Python |
 | `signoff/` | the configurations, the locked limits, the pending list and the crossed corners |
 | `doc/` | the design review, the crossed corners, design notes and plots |
