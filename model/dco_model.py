@@ -177,6 +177,9 @@ def read_complex(path, columns):
     return data[:, 0].real, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(columns)]
 
 
+NOISE_SWEEP = "dec 5 1k 100meg"
+
+
 @dataclass
 class Tank:
     vgb: np.ndarray
@@ -191,6 +194,8 @@ class Tank:
     noise_on: np.ndarray
     tail_frequency: np.ndarray
     tail_noise: np.ndarray       # current noise into CT near 2 f0, A^2/Hz
+    gate_frequency: np.ndarray
+    gate_noise: np.ndarray       # V^2/Hz of one gate's VGB from its resistor and the core
 
     def capacitance_at(self, vgb, f):
         by_vgb = np.array([np.interp(f, self.frequency, row) for row in self.capacitance])
@@ -204,7 +209,8 @@ class Tank:
 
 def tank_runs(corner, vctrl, vbv):
     """AC of the core and buffer at COARSE 8 over the VGB grid (gates on VBV, the tail on), the
-    coil alone, the same core with its tail off for the loss, and .noise of both."""
+    coil alone, the same core with its tail off for the loss, .noise of both, and .noise of one
+    gate's VGB with VCTRL and VBV from sources."""
     folder = corner.folder
     common = f"""{coarse_lines(COARSE, corner.vdd)}
 vsup vdd 0 {corner.vdd}
@@ -230,8 +236,11 @@ ict 0 ct dc 0 ac 0"""
                   "let port = v(tp) - v(tn)", "let gate = v(xcore.gp) / v(tp)",
                   "let coil = v(cp) - v(cn)",
                   f"wrdata {folder / f'tank{index}.txt'} port gate coil"]
-    lines += ["noise v(tp,tn) iport " + sweep, "setplot previous",
+    lines += [f"alterparam vgate={vbv}", "reset",
+              "noise v(tp,tn) iport " + sweep, "setplot previous",
               f"wrdata {folder / 'tank_noise_on.txt'} inoise_spectrum",
+              f"noise v(xcore.gp,vctrl) iport {NOISE_SWEEP}", "setplot previous",
+              f"wrdata {folder / 'noise_gate.txt'} onoise_spectrum",
               "alter @iport[acmag]=0", "alter @ict[acmag]=1",
               f"noise v(ct) ict lin 5 {2 * start} {2 * stop}", "setplot previous",
               f"wrdata {folder / 'tail_noise.txt'} inoise_spectrum", ".endc"]
@@ -262,9 +271,10 @@ ict 0 ct dc 0 ac 0"""
     _, (noise_on,) = read_table(folder / "tank_noise_on.txt", 1)
     _, (noise_off,) = read_table(folder / "tank_noise_off.txt", 1)
     tail_frequency, (tail_noise,) = read_table(folder / "tail_noise.txt", 1)
+    gate_frequency, (gate_noise,) = read_table(folder / "noise_gate.txt", 1)
     return Tank(VGB_GRID, frequency, np.array(capacitance), np.array(coupling), inductance,
                 coil_admittance.real, loss, on_conductance, noise_off ** 2, noise_on ** 2,
-                tail_frequency, tail_noise ** 2)
+                tail_frequency, tail_noise ** 2, gate_frequency, gate_noise ** 2)
 
 
 @dataclass
@@ -272,14 +282,12 @@ class Control:
     frequency: np.ndarray
     vctrl_noise: np.ndarray       # V^2/Hz from bias, DAC, load and filter
     vbv_noise: np.ndarray         # V^2/Hz from the VBV reference
-    gate_noise: np.ndarray        # V^2/Hz of one gate's VGB from its resistor and the core
-    vgb_noise: np.ndarray         # V^2/Hz of one gate's VGB with everything running, as a check
+    vgb_check: float              # V^2/Hz of one gate's VGB at the offset, everything running
     filter_gain: np.ndarray       # |VCTRL / VCTRL at DC| for a DAC current step
     vctrl_to_vgb: np.ndarray      # complex VGB / VCTRL
     vbv_to_vgb: np.ndarray        # complex VGB / VBV
     vdd_to_vctrl: complex
     vdd_to_vbv: complex
-    resistor_check: float         # gate noise below the pole, V^2/Hz
 
     def filter_at(self, f):
         return np.interp(np.log(f), np.log(self.frequency), self.filter_gain,
@@ -290,13 +298,9 @@ def level_lines(level, vdd):
     return "\n".join(f"vt{i} t{i} 0 {vdd if i < level else 0}" for i in range(bench.LEVELS))
 
 
-NOISE_SWEEP = "dec 5 1k 100meg"
-
-
 def control_runs(corner, middle):
     """The control path at level 32 loading the core (VBV from the reference): .noise on VCTRL, on
-    VBV and on one gate's VGB, AC from a DAC current, from VBV and from VDD. A second core with
-    VCTRL and VBV from sources gives its gate resistors' noise."""
+    VBV and on one gate's VGB, AC from a DAC current, from VBV and from VDD."""
     folder = corner.folder
     tnodes = " ".join(f"t{i}" for i in range(bench.LEVELS))
     body = f"""{level_lines(32, corner.vdd)}
@@ -313,14 +317,8 @@ xcoil tp tn ct coil
 xwires 0 vbp vbpc vbf vbt vbb vbg vref vbv dacout dump vctrl 0 0 gainslope_wires
 idac 0 dacout dc 0 ac 0
 ivbv 0 vbv dc 0 ac 0
-* second core, its gates' own noise
-vsup2 vdd2 0 {corner.vdd}
-iref2 0 iref2 dc 10u ac 1
-xbias2 vdd2 0 iref2 vbp2 vbpc2 vbf2 vbt2 vbb2 vbg2 vref2 dco_bias
-vctrl2 vctrlb 0 {middle.vctrl}
-vvbv2 vbvb 0 {middle.vbv}
-xcore2 vdd2 0 vbt2 vbvb vctrlb vref2 c0 c1 c2 c3 tp2 tn2 ct2 dco_core
-xcoil2 tp2 tn2 ct2 coil
+* Plain Newton never converges here, so every operating point starts with gmin stepping.
+.options noopiter
 .control
 op
 let vctrl_op = v(vctrl)
@@ -331,12 +329,9 @@ wrdata {folder / 'noise_vctrl.txt'} onoise_spectrum
 noise v(vbv) iref {NOISE_SWEEP}
 setplot previous
 wrdata {folder / 'noise_vbv.txt'} onoise_spectrum
-noise v(xcore.gp,vctrl) iref {NOISE_SWEEP}
+noise v(xcore.gp,vctrl) iref lin 2 {OFFSET_HZ} {2 * OFFSET_HZ}
 setplot previous
 wrdata {folder / 'noise_vgb.txt'} onoise_spectrum
-noise v(xcore2.gp,vctrlb) iref2 {NOISE_SWEEP}
-setplot previous
-wrdata {folder / 'noise_gate.txt'} onoise_spectrum
 alter @iref[acmag]=0
 alter @idac[acmag]=1
 ac {NOISE_SWEEP}
@@ -362,17 +357,17 @@ wrdata {folder / 'ac_vdd.txt'} vctrl_vdd vbv_vdd
 
     frequency, (vctrl_noise,) = read_table(folder / "noise_vctrl.txt", 1)
     _, (vbv_noise,) = read_table(folder / "noise_vbv.txt", 1)
-    _, (vgb_noise,) = read_table(folder / "noise_vgb.txt", 1)
-    _, (gate_noise,) = read_table(folder / "noise_gate.txt", 1)
+    check_frequency, (vgb_check,) = read_table(folder / "noise_vgb.txt", 1)
+    if check_frequency[0] != OFFSET_HZ:
+        raise ModelError("noise_vgb.txt does not start at the offset")
     ac_frequency, (gain, vctrl_to_vgb) = read_complex(folder / "ac_dac.txt", 2)
     if len(ac_frequency) != len(frequency):
         raise ModelError("the AC and noise sweeps differ")
     _, (vbv_to_vgb,) = read_complex(folder / "ac_vbv.txt", 1)
     _, (vdd_to_vctrl, vdd_to_vbv) = read_complex(folder / "ac_vdd.txt", 2)
-    below_pole = gate_noise[np.argmin(np.abs(frequency - 1e3))] ** 2
-    return Control(frequency, vctrl_noise ** 2, vbv_noise ** 2, gate_noise ** 2, vgb_noise ** 2,
+    return Control(frequency, vctrl_noise ** 2, vbv_noise ** 2, float(vgb_check[0]) ** 2,
                    np.abs(gain) / np.abs(gain[0]), vctrl_to_vgb, complex(vbv_to_vgb[0]),
-                   complex(vdd_to_vctrl[0]), complex(vdd_to_vbv[0]), below_pole)
+                   complex(vdd_to_vctrl[0]), complex(vdd_to_vbv[0]))
 
 
 def transistor_gain(corner, low, high):
@@ -442,7 +437,7 @@ def tank_noise(tank, f0, capacitance, amplitude, temperature):
                      tail_share / (4 * kt * conductance), noise_factor, temperature)
 
 
-def control_parts(control, points, step):
+def control_parts(control, tank, points, step):
     """One-sided VGB noise densities over the .noise sweep, by source. VCTRL reaches VGB through
     Cc / (Cc + Cv) above the gates' pole, VBV through the pole, and each gate resistor moves one
     varactor, half the frequency of both."""
@@ -457,7 +452,7 @@ def control_parts(control, points, step):
         "quantization": coupling * quantization_psd(frequency) * step ** 2 * control.filter_at(frequency) ** 2,
         "mismatch folding": coupling * fold,
         "VBV": np.abs(1 / (1 + 1j * frequency / gate_pole(control))) ** 2 * control.vbv_noise,
-        "gate resistors": control.gate_noise / 2,
+        "gate resistors": np.interp(frequency, tank.gate_frequency, tank.gate_noise) / 2,
     }
     at_offset = {name: float(np.interp(OFFSET_HZ, frequency, density)) for name, density in parts.items()}
     # the folded lines as a density over a third of an octave about the offset
@@ -484,10 +479,11 @@ def supply_transfer(control):
     return control.vbv_to_vgb * control.vdd_to_vbv + vctrl_to_vgb * control.vdd_to_vctrl
 
 
-def check_resistors(control):
+def check_resistors(tank):
     """The poly gate resistors must make noise: below the gates' pole one gate reads at least the
     thermal noise of 50 kOhm at 300 K, a quarter of the drawn 200 kOhm."""
-    if not control.resistor_check > 4 * BOLTZMANN * 300 * 50e3:
+    below_pole = tank.gate_noise[np.argmin(np.abs(tank.gate_frequency - 1e3))]
+    if not below_pole > 4 * BOLTZMANN * 300 * 50e3:
         raise ModelError("the gate resistors make no noise in .noise")
 
 
@@ -519,7 +515,7 @@ def measure(corner):
     gain_transistor, amplitude, tones = transistor_gain(corner, low, high)
     tank = tank_runs(corner, middle.vctrl, middle.vbv)
     control = control_runs(corner, middle)
-    check_resistors(control)
+    check_resistors(tank)
 
     # frequency and fine gain
     f31, _ = model_frequency(tank, low.vbv - low.vctrl, amplitude)
@@ -539,7 +535,7 @@ def measure(corner):
 
     # phase noise at the offset
     noise = tank_noise(tank, f32, capacitance, amplitude, temperature)
-    parts, at_offset, worst_word, tone = control_parts(control, points, middle_step(points))
+    parts, at_offset, worst_word, tone = control_parts(control, tank, points, middle_step(points))
     tank_dbc = noise.phase_noise(OFFSET_HZ)
     control_dbc = float(fm_phase_noise_dbc(kv, sum(at_offset.values()), OFFSET_HZ))
     bench.report("tank_q", noise.q)
@@ -550,7 +546,7 @@ def measure(corner):
     bench.report("vctrl_to_vgb", float(np.interp(OFFSET_HZ, control.frequency, np.abs(control.vctrl_to_vgb))))
     for name, value in at_offset.items():
         print(f"model: VGB noise at 1 MHz from {name}: {math.sqrt(value) * 1e9:.3f} nV/rtHz")
-    check = float(np.interp(OFFSET_HZ, control.frequency, control.vgb_noise))
+    check = control.vgb_check
     print(f"model: one gate's VGB noise at 1 MHz from one .noise run of everything: "
           f"{math.sqrt(check) * 1e9:.3f} nV/rtHz")
     print(f"model: worst folding at word {worst_word} ({worst_word >> 12} + {worst_word & 4095}/4096), "
