@@ -191,13 +191,19 @@ def check_log(name, code, text, log, operating_point=False):
 
 
 def read_values(text, names):
-    """Values echoed as 'key: name value' lines by a deck, all of them required."""
+    """Values echoed as 'key: name value' lines by a deck, or printed as 'name = value', all of
+    them required. echo gives six digits and print all of them."""
     values = {}
-    for match in re.finditer(r"^key: (\S+) (\S+)\s*$", text, re.M):
+    found = [match.groups() for match in re.finditer(r"^key: (\S+) (\S+)\s*$", text, re.M)]
+    found += [match.groups() for match in re.finditer(r"^(\S+) = (\S+)\s*$", text, re.M)
+              if match.group(1) in names]
+    for name, value in found:
+        if name in values:
+            raise BenchError(f"{name} printed twice")
         try:
-            values[match.group(1)] = float(match.group(2))
+            values[name] = float(value)
         except ValueError as error:
-            raise BenchError(f"unparsed value for {match.group(1)}: {match.group(2)}") from error
+            raise BenchError(f"unparsed value for {name}: {value}") from error
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError("missing from the run: " + ", ".join(missing[:6]))
@@ -255,10 +261,10 @@ def control_points(corner, points):
              ".control"]
     for index, (level, vdd) in enumerate(points):
         lines += [f"alterparam level={level}", f"alterparam vdd={vdd}", "reset", "op",
-                  "let result = v(vctrl)", f"echo key: vctrl{index} $&result",
-                  "let result = v(vbv)", f"echo key: vbv{index} $&result",
-                  "let result = v(dacout)", f"echo key: dacout{index} $&result",
-                  "let result = v(xfilter.v1)", f"echo key: integrator{index} $&result"]
+                  f"let vctrl{index} = v(vctrl)", f"print vctrl{index}",
+                  f"let vbv{index} = v(vbv)", f"print vbv{index}",
+                  f"let dacout{index} = v(dacout)", f"print dacout{index}",
+                  f"let integrator{index} = v(xfilter.v1)", f"print integrator{index}"]
     lines += [".endc"]
     text = run_deck(corner, "control", "\n".join(lines), operating_point=True)
     kinds = ("vctrl", "vbv", "dacout", "integrator")

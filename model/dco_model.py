@@ -479,6 +479,16 @@ def supply_transfer(control):
     return control.vbv_to_vgb * control.vdd_to_vbv + vctrl_to_vgb * control.vdd_to_vctrl
 
 
+def check_decomposition(at_offset, one_run):
+    """The sources of VGB noise that .noise sees, taken apart, must add up to one gate's VGB noise
+    from a single .noise run of everything, within 1 dB. Each gate resistor counts in full on its
+    own gate, where the model takes half of it for the frequency."""
+    parts = at_offset["filter and DAC"] + at_offset["VBV"] + 2 * at_offset["gate resistors"]
+    if not 10 ** -0.1 < parts / one_run < 10 ** 0.1:
+        raise ModelError(f"VGB noise taken apart ({math.sqrt(parts) * 1e9:.2f} nV/rtHz) and from one "
+                         f".noise run ({math.sqrt(one_run) * 1e9:.2f} nV/rtHz) disagree")
+
+
 def check_resistors(tank):
     """The poly gate resistors must make noise: below the gates' pole one gate reads at least the
     thermal noise of 50 kOhm at 300 K, a quarter of the drawn 200 kOhm."""
@@ -546,9 +556,9 @@ def measure(corner):
     bench.report("vctrl_to_vgb", float(np.interp(OFFSET_HZ, control.frequency, np.abs(control.vctrl_to_vgb))))
     for name, value in at_offset.items():
         print(f"model: VGB noise at 1 MHz from {name}: {math.sqrt(value) * 1e9:.3f} nV/rtHz")
-    check = control.vgb_check
     print(f"model: one gate's VGB noise at 1 MHz from one .noise run of everything: "
-          f"{math.sqrt(check) * 1e9:.3f} nV/rtHz")
+          f"{math.sqrt(control.vgb_check) * 1e9:.3f} nV/rtHz")
+    check_decomposition(at_offset, control.vgb_check)
     print(f"model: worst folding at word {worst_word} ({worst_word >> 12} + {worst_word & 4095}/4096), "
           f"its strongest line near 1 MHz at {tone[0] / 1e6:.4f} MHz with {tone[1] * 1e9:.2f} nV peak on VGB")
     bench.report("fold_spur_dbc", spur_dbc(kv, tone[1], 1.0, tone[0]))

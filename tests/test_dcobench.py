@@ -215,3 +215,13 @@ def test_another_core_transient_failure_is_not_tried_again(tmp_path, monkeypatch
     with pytest.raises(bench.BenchError):
         bench.core_transient(corner, "run", bench.Point(32, 1.2, 0.2, 0.93), 8, bench.gate_state())
     assert len(calls) == 1
+
+
+def test_read_values_takes_printed_lines_with_all_digits():
+    text = "vctrl0 = 2.0387612346e-01\nkey: vbv0 0.930573\nother = 5\n"
+    values = bench.read_values(text, ["vctrl0", "vbv0"])
+    assert values == {"vctrl0": 0.20387612346, "vbv0": 0.930573}
+    with pytest.raises(bench.BenchError):
+        bench.read_values("vctrl0 = 0.2\nkey: vctrl0 0.2\n", ["vctrl0"])
+    with pytest.raises(bench.BenchError):
+        bench.read_values("vctrl0 = 2.0e-O1\n", ["vctrl0"])

@@ -167,3 +167,12 @@ def test_level_sequence_is_the_whole_mash_period():
         expected = np.array(logic.mash_sequence(word & 4095, 2 * model.SEQUENCE_CLOCKS)) + (word >> 12)
         assert np.array_equal(model.level_sequence(word), expected[:model.SEQUENCE_CLOCKS])
         assert np.array_equal(expected[:model.SEQUENCE_CLOCKS], expected[model.SEQUENCE_CLOCKS:])
+
+
+def test_decomposition_must_add_up():
+    at_offset = {"filter and DAC": 64e-18, "VBV": 0.0, "gate resistors": 0.6e-18}
+    model.check_decomposition(at_offset, 65.2e-18)
+    with pytest.raises(model.ModelError):
+        model.check_decomposition(at_offset, 130e-18)
+    with pytest.raises(model.ModelError):
+        model.check_decomposition({**at_offset, "gate resistors": 17e-18}, 65.2e-18)

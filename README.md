@@ -38,14 +38,13 @@ wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit aabcac6
-(2026-12-20, 26.0 min on 8 cores), which ran `signoff run` on every corner and, for the DAC, 8
-mismatch samples; it ended SIGNOFF OPEN, with only the pending rows open. A clean-clone run of
-628b48b, which takes the stall retry back out (`doc/notes/core_extraction_runtime.md`), gave the
-same values, value for value, in 25.2 min. The core is drawn, and
-every row whose bench carries the core (all but monotonic, filter_stability and the VBV and
-noise rows) simulates its extraction. The core transients take VBV from a source at the
-reference's own operating point; the whole testbench carries the reference itself
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 15149e0
+(2026-12-21, @CIMIN@ min on 8 cores), which ran `signoff run` on both configurations at every
+corner, with 8 mismatch samples at tt where a row asks for them. Both ended SIGNOFF PASS. The
+core is drawn, and every row whose bench carries the core (all but monotonic, filter_stability
+and the VBV and noise rows) simulates its extraction; psrr judges the DAC, bias and filter on
+their schematics with the extracted core as their load. The core transients take VBV from a
+source at the reference's own operating point; the whole testbench carries the reference itself
 (`doc/notes/core_transient_vbv_source.md`). Worst means the corner nearest the limit; for the
 overshoot rows, whose lower limit of 0 only asks for a measured figure, the largest overshoot.
 
@@ -53,22 +52,24 @@ overshoot rows, whose lower limit of 0 only asks for a measured figure, the larg
 |---|---|---|---|---|
 | pushing | at most 35 MHz/V | 2.03 MHz/V | ss_cold | met, extracted core |
 | pushing_stretch | at most 15 MHz/V | 2.03 MHz/V | ss_cold | met, extracted core (stretch) |
-| psrr | at least 40 dB at 1 MHz | 50.9 dB | ss_cold | met, extracted core |
+| psrr | at least 40 dB at 1 MHz | 50.9 dB | ss_cold | met, schematic with the extracted core as load |
 | coverage | at least 0 MHz | 43.7 MHz | ff_cold | met, extracted core |
 | fine_gain | 150 to 300 Hz/LSB | 172.2 Hz/LSB | ff_cold | met, extracted core |
 | monotonic | at least 0.001 mV | 2.28 mV | ff_cold | met, schematic |
 | monotonic_mismatch | at least 0.001 mV | 2.48 mV | tt, sample 6 | met, schematic |
-| phase_noise | at most -108 dBc/Hz | not measured | | pending, the model is not built |
-| phase_noise_stretch | at most -115 dBc/Hz | not measured | | stretch |
+| phase_noise | at most -108 dBc/Hz at 1 MHz | @PNWORST@ dBc/Hz | tt, sample 4 | met, model on the extracted core |
+| phase_noise_stretch | at most -115 dBc/Hz | @PNWORST@ dBc/Hz | tt, sample 4 | missed (stretch, gates nothing) |
 | supply_current | 1 to 9 mA | 7.87 mA | tt | met, extracted core |
 | buffer_swing | at least 300 mV | 437 mV | ff_cold | met, extracted core |
 | function_typ | 150 to 300 Hz/LSB | 200.5 Hz/LSB | tt | met, extracted core and logic |
 | function_corners | at least 300 mV | 433 mV | ff_cold | met, extracted core and logic |
 | startup | at most 20 ns | 13.4 ns | ss_hot | met, extracted core |
 | filter_stability | 0 to 20% | 3.1% | ff_cold | met, schematic |
-| model_agreement | at most 10% | not measured | | pending, the model is not built |
-| logic_bench, logic_reset | 0 | not measured | | pending, not signoff benches yet |
-| logic_route, logic_slack | 0, at least 0 ns | not measured | | pending, the flow is not built |
+| model_agreement | 0 to 10% | @AGREEWORST@% | ss_cold | met, model against its own core transients |
+| logic_bench | 0 | 0 of 90206 clocks | tt | met, RTL in Icarus against the bit-true model |
+| logic_reset | 0 | 0 unknown bits | tt | met, Icarus |
+| logic_route | 0 | 0 violations | tt | met, the kit's stock OpenROAD flow |
+| logic_slack | at least 0 ns | @SLACK@ ns | slow and fast | met, 450 MHz with a 5% derate |
 
 The project's own rows, in the same run:
 
@@ -79,15 +80,43 @@ The project's own rows, in the same run:
 | vbv_overshoot | 0 to 20% | 0.008% | ss_hot | met, schematic |
 | vbv_core_overshoot | 0 to 20% | 3.4% | ff_cold | met, schematic |
 | vbv_rejection | -2 to 2% | -0.21% | ss_cold | met, schematic |
-| core_amplitude (`signoff/dco_core.toml`, SIGNOFF PASS) | at least 400 mV | 534 mV | ss_hot | met, extracted core, with DRC clean and LVS matched |
+| core_amplitude (`signoff/dco_core.toml`) | at least 400 mV | 534 mV | ss_hot | met, extracted core, with DRC clean and LVS matched |
+
+The four planted faults were caught in the same run: the DAC bias line bypassed to VSS fails
+psrr, the DAC load drawn at half its length fails fine_gain, a bank unit drawn at the wrong size
+fails LVS, and the MASH's second stage without its delay fails logic_bench.
 
 Fine gain reads 205.8, 227.3, 201.1 and 172.2 Hz/LSB at tt, ss_hot, ss_cold and ff_cold, and
 pushing 0.20, 1.01, 2.03 and 1.73 MHz/V. Over 8 mismatch samples at tt the fine gain reads 190.9
 to 206.0 Hz/LSB and VBV 927.7 to 934.8 mV (`signoff sim signoff/gainslope_dco.toml fine_gain
 --corner tt --samples 8` on aabcac6, `doc/notes/vbv_ref_mismatch.md`). What spread is left comes
 from the DAC step, which follows the rppd sheet; `doc/notes/varactor_bias_attribution.md` takes
-it apart. The crossed corners are in `doc/crossed_corners.md`. The full list of what is open,
-with its reasons, is `signoff/pending`, and `make test` prints it.
+it apart. The crossed corners are in `doc/crossed_corners.md`. The datasheet, `doc/datasheet.md`,
+is generated from this run. What is open stands in `signoff/pending`, and `make test` prints it;
+after this run it holds no row.
+
+## The model
+
+`model/dco_model.py` is the bench `model`. At each corner and mismatch sample it simulates the
+circuit through signoff's header and netlist: the DAC levels' operating points, two core
+transients at COARSE 8 from levels 31 and 33, AC runs of the extracted core and buffer over VGB
+with the tail on and off, the coil alone, .noise of the tank, CT and one gate, and .noise and AC of
+the control path into the core. The frequency is 1/(2 pi sqrt(L C)), with the tank's C(VGB)
+weighted by sin^2 over a cycle of the gates' swing at the transient's own amplitude
+(`doc/notes/model_swing_weighting.md`). The phase noise adds a Leeson estimate of the tank to the
+control node's noise on VGB: DAC and filter, the MASH's shaped quantization through the biquad,
+the noise folded by the sample's own unit-cell errors, VBV, and the gate resistors. The folding
+runs the bit-true logic through the sample's measured levels over the whole 8192-clock sequence
+of nine words, and takes the worst; its lines are read as a density over a third of an octave
+about 1 MHz. The noise of the clocked logic and the pair's switching are estimates, and the
+bench says so. `make model` runs it at tt and plots `doc/phase_noise.png`.
+
+@MODELTABLE@
+
+At tt the control node carries the phase noise. Its DAC and filter give @DACNV@ nV/rtHz on VGB at
+1 MHz, and the mismatch folding 3.0 to 14.6 nV/rtHz over the 8 samples. The worst word is
+32 + 9/4096 or 32 + 4087/4096, whose first stage carries every 455 clocks and puts a line at
+0.989 MHz of -56.1 to -69.9 dBc (fold_spur_dbc). Sample 4 is 0.42 dB inside the limit.
 
 ## Using it
 
@@ -106,11 +135,12 @@ installs what the project needs and then runs the same command.
 
     make test
 
-Measured on this machine (2026-12-20): `.ci/run` took 26.0 min on 8 cores on a clean clone of
-aabcac6, against the 30 min that CI aims at, and `signoff run` on the models configuration spent
-25 of them, most in the whole testbench, which starts about 10 min in and takes about 14 min at
-tt. A 35 ns core transient on the extracted core takes about 4 s on one thread, and `make core`
-about 6 min.
+Measured on this machine: `.ci/run` took @CIMIN@ min on 8 cores on a clean clone of 15149e0
+(2026-12-21), against the 30 min that CI aims at. `signoff run` on the models configuration spent
+@SPECMIN@ min on its rows and @FAULTMIN@ min on the planted faults, most of it in the whole
+testbench, which starts about @WHOLESTART@ min in and takes about 16 min at tt. A 35 ns core
+transient on the extracted core takes about 4 s on one thread, one model run about 1.5 min, the
+logic's flow about 2.3 min on 2 cores, and `make core` about 6 min.
 
 | Target | What it does |
 |---|---|

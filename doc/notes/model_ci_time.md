@@ -20,3 +20,11 @@ model --corner tt --samples 0`, 2026-12-21). That one is the tank's excess-noise
 before and 5.65 after, because the tank's .noise had run at the last VGB of the AC grid (1.3 V)
 instead of at level 32's VGB; the tank's phase noise went from -127.1 to -126.5 dBc/Hz and the
 total at tt from -114.63 to -114.59 dBc/Hz.
+
+In the 31.8-min run, sample 5's control-noise deck alone took 395 s, and its second core read
+5.9 nV/rtHz of gate-resistor noise on VGB at 1 MHz against 1.1 at every other sample, and VBV
+0.68 nV/rtHz against 0.04. Its phase noise read -111.74 dBc/Hz. The one-run check of the same deck
+read 8.06 nV/rtHz, where the parts added to 11.3, and nothing compared the two. In the next
+clean-clone run (15149e0, 2026-12-21), with the gate noise from the tank's deck, sample 5 read 1.1
+and 0.04 nV/rtHz like the rest and -113.01 dBc/Hz. The model now fails a run whose parts and
+one-run check disagree by more than 1 dB.
