@@ -52,7 +52,7 @@ where it has run.
      - serious (budgets)
      - Budgets redone with (2/pi) I Rp. The model will take the amplitude from the transistor
        run at the same corner.
-     - startup and whole print the settled amplitude. The model takes the amplitude of its own core transients at COARSE 8, 541 to 610 mV differential peak over the four corners (model bench, four corners, 2026-12-20).
+     - startup and whole print the settled amplitude. The model takes the amplitude of its own core transients at COARSE 8, 541 to 610 mV differential peak over the four corners (clean-clone CI run of cf8deef, 2026-12-21).
    * - R6
      - At 105 C gm/Id falls to 10 to 12, so a 4 mA tail gave a loop gain of 1.15 to 1.46 and
        start-up of 23 to 75 ns at ss_hot.
@@ -104,7 +104,7 @@ where it has run.
      - At 0.4 mA the biquad's gm cells give 14.5 nV/rtHz against 10 budgeted.
      - minor
      - Budget noted. The filter's .noise feeds the model.
-     - vctrl_noise prints VCTRL's noise at 1 MHz; see V4. In the model the DAC and filter give 7.9 nV/rtHz on VGB at 1 MHz at tt, -114.9 dBc/Hz of phase noise with everything else on the control node (model bench, tt, 2026-12-20).
+     - vctrl_noise prints VCTRL's noise at 1 MHz; see V4. In the model the DAC and filter give 7.9 nV/rtHz on VGB at 1 MHz at tt, -114.9 dBc/Hz of phase noise with everything else on the control node (clean-clone CI run of cf8deef, 2026-12-21).
    * - S1
      - T left a combinational mux. When the one-hot select moves, about 31 bits pulse low for
        the skew between select lines, which folds charge into the band near -97 dBc/Hz at 1 MHz.
@@ -120,7 +120,7 @@ where it has run.
      - The model must report its worst phase noise over a fixed list of words that includes
        small and odd fractions such as 9/4096, over the whole 8192-clock sequence. LSB dither
        is added to the MASH if the limit is then missed.
-     - The model runs the bit-true logic through each sample's measured DAC levels over the whole 8192-clock sequence of nine words. At tt the worst folding comes from 32 + 9/4096 or 32 + 4087/4096, a line at 0.989 MHz of -56 to -70 dBc over the 8 samples. Taken as a density over a third of an octave about 1 MHz it gives -108.4 dBc/Hz at the worst sample against -108, so no LSB dither was added (model bench, tt with 8 samples, 2026-12-20).
+     - The model runs the bit-true logic through each sample's measured DAC levels over the whole 8192-clock sequence of nine words. At tt the worst folding comes from 32 + 9/4096 or 32 + 4087/4096, a line at 0.989 MHz of -56.2 to -70.7 dBc over the 8 samples. Taken as a density over a third of an octave about 1 MHz it gives -108.5 dBc/Hz at the worst sample against -108, so no LSB dither was added; the stretch limit of -115 is missed (clean-clone CI run of cf8deef, 2026-12-21).
    * - V1
      - VBV from an uncascoded source lets VDD into the varactor gates. At ss_hot and 1.14 V its
        source leaves triode, and dVBV/dVDD of 0.33 to 0.6 at Kv near 340 MHz/V is 110 to
@@ -181,7 +181,7 @@ where it has run.
        DC gain.
      - minor
      - The noise estimate uses the lower gain.
-     - vctrl_noise takes Kv at 0.83 of 340 MHz/V. The model reads VGB / VCTRL at 1 MHz from an AC run of the core, 0.850 to 0.882 over the four corners (model bench, four corners, 2026-12-20).
+     - vctrl_noise takes Kv at 0.83 of 340 MHz/V. The model reads VGB / VCTRL at 1 MHz from an AC run of the core, 0.850 to 0.882 over the four corners (clean-clone CI run of cf8deef, 2026-12-21).
    * - C1
      - In the first revision the oscillating tank sat about 0.1 V below the pair's static VGS,
        and with its swing the DC-coupled varactors reached their C-V minimum near VCTRL 0.4 V.

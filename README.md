@@ -38,8 +38,8 @@ wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 15149e0
-(2026-12-21, @CIMIN@ min on 8 cores), which ran `signoff run` on both configurations at every
+Every figure below comes from one run of `.ci/run` on a clean clone of commit cf8deef
+(2026-12-21, 31.2 min on 8 cores), which ran `signoff run` on both configurations at every
 corner, with 8 mismatch samples at tt where a row asks for them. Both ended SIGNOFF PASS. The
 core is drawn, and every row whose bench carries the core (all but monotonic, filter_stability
 and the VBV and noise rows) simulates its extraction; psrr judges the DAC, bias and filter on
@@ -57,19 +57,19 @@ overshoot rows, whose lower limit of 0 only asks for a measured figure, the larg
 | fine_gain | 150 to 300 Hz/LSB | 172.2 Hz/LSB | ff_cold | met, extracted core |
 | monotonic | at least 0.001 mV | 2.28 mV | ff_cold | met, schematic |
 | monotonic_mismatch | at least 0.001 mV | 2.48 mV | tt, sample 6 | met, schematic |
-| phase_noise | at most -108 dBc/Hz at 1 MHz | @PNWORST@ dBc/Hz | tt, sample 4 | met, model on the extracted core |
-| phase_noise_stretch | at most -115 dBc/Hz | @PNWORST@ dBc/Hz | tt, sample 4 | missed (stretch, gates nothing) |
+| phase_noise | at most -108 dBc/Hz at 1 MHz | -108.5 dBc/Hz | tt, sample 4 | met, model on the extracted core |
+| phase_noise_stretch | at most -115 dBc/Hz | -108.5 dBc/Hz | tt, sample 4 | missed (stretch, gates nothing) |
 | supply_current | 1 to 9 mA | 7.87 mA | tt | met, extracted core |
 | buffer_swing | at least 300 mV | 437 mV | ff_cold | met, extracted core |
 | function_typ | 150 to 300 Hz/LSB | 200.5 Hz/LSB | tt | met, extracted core and logic |
 | function_corners | at least 300 mV | 433 mV | ff_cold | met, extracted core and logic |
 | startup | at most 20 ns | 13.4 ns | ss_hot | met, extracted core |
 | filter_stability | 0 to 20% | 3.1% | ff_cold | met, schematic |
-| model_agreement | 0 to 10% | @AGREEWORST@% | ss_cold | met, model against its own core transients |
+| model_agreement | 0 to 10% | 5.7% | ss_cold | met, model against its own core transients |
 | logic_bench | 0 | 0 of 90206 clocks | tt | met, RTL in Icarus against the bit-true model |
 | logic_reset | 0 | 0 unknown bits | tt | met, Icarus |
 | logic_route | 0 | 0 violations | tt | met, the kit's stock OpenROAD flow |
-| logic_slack | at least 0 ns | @SLACK@ ns | slow and fast | met, 450 MHz with a 5% derate |
+| logic_slack | at least 0 ns | 0.054 ns | slow and fast | met, 450 MHz with a 5% derate |
 
 The project's own rows, in the same run:
 
@@ -84,10 +84,13 @@ The project's own rows, in the same run:
 
 The four planted faults were caught in the same run: the DAC bias line bypassed to VSS fails
 psrr, the DAC load drawn at half its length fails fine_gain, a bank unit drawn at the wrong size
-fails LVS, and the MASH's second stage without its delay fails logic_bench.
+fails LVS, and the MASH's second stage without its delay fails logic_bench. With the DAC load at
+half length the model's fine gain moves with the transistors': 105.7 against 109.4 Hz/LSB at
+COARSE 8 at tt, where both read about 201 without the fault (model bench on a patched scratch
+copy, 2026-12-20).
 
 Fine gain reads 205.8, 227.3, 201.1 and 172.2 Hz/LSB at tt, ss_hot, ss_cold and ff_cold, and
-pushing 0.20, 1.01, 2.03 and 1.73 MHz/V. Over 8 mismatch samples at tt the fine gain reads 190.9
+pushing 0.19, 1.00, 2.03 and 1.73 MHz/V. Over 8 mismatch samples at tt the fine gain reads 190.9
 to 206.0 Hz/LSB and VBV 927.7 to 934.8 mV (`signoff sim signoff/gainslope_dco.toml fine_gain
 --corner tt --samples 8` on aabcac6, `doc/notes/vbv_ref_mismatch.md`). What spread is left comes
 from the DAC step, which follows the rppd sheet; `doc/notes/varactor_bias_attribution.md` takes
@@ -111,12 +114,30 @@ of nine words, and takes the worst; its lines are read as a density over a third
 about 1 MHz. The noise of the clocked logic and the pair's switching are estimates, and the
 bench says so. `make model` runs it at tt and plots `doc/phase_noise.png`.
 
-@MODELTABLE@
+| Model, no mismatch | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Fine gain, core transients (Hz/LSB) | 200.8 | 211.6 | 179.7 | 184.2 |
+| Fine gain, model (Hz/LSB) | 202.1 | 206.5 | 190.1 | 192.6 |
+| gain_err_pct (%) | 0.6 | 2.4 | 5.7 | 4.5 |
+| f at level 31, transients (GHz) | 1.7879 | 1.7330 | 1.7635 | 1.8446 |
+| f at level 31, model (GHz) | 1.7771 | 1.7238 | 1.7496 | 1.8322 |
+| Tank amplitude (mV, differential peak) | 582 | 541 | 594 | 610 |
+| Kv on VGB (MHz/V) | -319 | -291 | -274 | -340 |
+| Tank Q | 10.9 | 10.4 | 10.7 | 11.3 |
+| Excess-noise factor F | 5.65 | 5.44 | 5.85 | 5.86 |
+| Tank, Leeson (dBc/Hz) | -126.5 | -125.2 | -127.7 | -127.6 |
+| Control node (dBc/Hz) | -114.9 | -114.0 | -116.8 | -116.1 |
+| pn_1mhz_dbc (dBc/Hz) | -114.6 | -113.6 | -116.5 | -115.8 |
+| Strongest folded line near 1 MHz (dBc) | -96.6 | -93.9 | -94.4 | -93.5 |
+| Spur from 1 mV at 1 MHz on VDD (dBc) | -70.0 | -69.9 | -69.0 | -69.0 |
 
-At tt the control node carries the phase noise. Its DAC and filter give @DACNV@ nV/rtHz on VGB at
-1 MHz, and the mismatch folding 3.0 to 14.6 nV/rtHz over the 8 samples. The worst word is
+At tt the control node carries the phase noise. Its DAC and filter give 7.9 nV/rtHz on VGB at
+1 MHz, and the mismatch folding 2.7 to 14.4 nV/rtHz over the 8 samples. The worst word is
 32 + 9/4096 or 32 + 4087/4096, whose first stage carries every 455 clocks and puts a line at
-0.989 MHz of -56.1 to -69.9 dBc (fold_spur_dbc). Sample 4 is 0.42 dB inside the limit.
+0.989 MHz of -56.2 to -70.7 dBc (fold_spur_dbc). Sample 4 is 0.5 dB inside the limit, and the
+stretch limit of -115 dBc/Hz is missed by every sample. The line is the mismatch folding that the
+design review foresaw for small odd fractions. LSB dither on the MASH, which the review named as
+the fix should the limit be missed, has not been added.
 
 ## Using it
 
@@ -135,10 +156,13 @@ installs what the project needs and then runs the same command.
 
     make test
 
-Measured on this machine: `.ci/run` took @CIMIN@ min on 8 cores on a clean clone of 15149e0
-(2026-12-21), against the 30 min that CI aims at. `signoff run` on the models configuration spent
-@SPECMIN@ min on its rows and @FAULTMIN@ min on the planted faults, most of it in the whole
-testbench, which starts about @WHOLESTART@ min in and takes about 16 min at tt. A 35 ns core
+Measured on this machine, `.ci/run` on a clean clone took 27.7 min on 8 cores for 15149e0 and
+31.2 min for cf8deef (2026-12-21), against the 30 min that CI aims at; the two commits differ only
+in how the control decks print their levels, so most of the 3.5 min between them is the machine.
+In the second run `signoff run` on the models configuration spent 27.8 min on its rows and 2.9 min
+on the planted faults. The whole testbench is the longest run: it starts about 9.5 min into CI,
+behind the rows ahead of it in signoff's queue, and takes 15 to 18 min at tt and ff_cold. The
+faults start once it ends. A 35 ns core
 transient on the extracted core takes about 4 s on one thread, one model run about 1.5 min, the
 logic's flow about 2.3 min on 2 cores, and `make core` about 6 min.
 
