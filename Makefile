@@ -56,14 +56,11 @@ datasheet:
 unit:
 	python3 -m pytest -q tests
 
-# The configurations run side by side, each into its own log, printed when all have ended. The
-# models configuration holds the longest run (the whole testbench), so the others run at a lower
-# priority and leave it the cores while they are short of them.
+# The configurations run side by side, each into its own log, printed when all have ended.
 signoff: logic core-netlist
 	@mkdir -p build; status=0; pids=(); \
 	for config in $(CONFIGS); do \
-	  priority=10; [ "$$config" = "$(CONFIG)" ] && priority=0; \
-	  nice -n $$priority signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids+=($$!); \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids+=($$!); \
 	done; \
 	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
