@@ -6,9 +6,10 @@ import dcobench as bench
 
 LEVELS = (1, 32, 62)
 BAND = (1.75e9, 1.85e9)
-# Codes run four at a time, each in its own folder and from the same starting preset, so the
-# result does not depend on which code ran first.
-WORKERS = 4
+# Codes run one after the other, each in its own folder and from the same starting preset, so the
+# result does not depend on which code ran first. One ngspice at a time keeps the corners' runs
+# near one a core under signoff, which starts a bench a core.
+WORKERS = 1
 
 
 def code_tones(corner, points, code):
@@ -16,7 +17,10 @@ def code_tones(corner, points, code):
     folder.mkdir(exist_ok=True)
     own = bench.Corner(corner.name, corner.vdd, corner.header, corner.netlist, folder)
     state = bench.gate_state()
-    return [bench.core_transient(own, f"code{code}_level{point.level}", point, code, state)
+    # A span's ends are judged against a margin of tens of MHz, so each run keeps its gates within
+    # GATE_TOLERANCE (about 0.4 MHz) and is not repeated to reach GATE_TARGET.
+    return [bench.core_transient(own, f"code{code}_level{point.level}", point, code, state,
+                                 target=bench.GATE_TOLERANCE)
             for point in points]
 
 

@@ -5,12 +5,17 @@ thread, beside the other."""
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import dcobench as bench
 
+# The words of tt and make typ run about 100 modulator cycles. At the other corners the run only
+# shows the circuit oscillating into its loads, and 170 ns still leaves 50 cycles after the logic
+# leaves reset.
 STOP = 240e-9
+SHORT_STOP = 170e-9
 WINDOW = 50 / 450e6
 MODULATOR_CYCLE = 1 / 450e6
 WORDS = (24 * 4096 + 2048, 40 * 4096 + 2048)
@@ -19,14 +24,14 @@ WORDS = (24 * 4096 + 2048, 40 * 4096 + 2048)
 SETTLED = 0.002
 
 
-def deck(corner, word, coarse, presets=""):
+def deck(corner, word, coarse, dwa, presets="", stop=STOP):
     harness = (bench.ROOT / "benches/logic_harness.inc").read_text().replace("$ROOT", str(bench.ROOT))
-    circuit = (bench.ROOT / "benches/whole_circuit.inc").read_text()
+    circuit = (bench.ROOT / "benches/whole_circuit.inc").read_text().replace("$STOP", f"{stop * 1e9:g}n")
     parts = [f"* whole DCO at {corner.name}, word {word}, COARSE {coarse}",
              f".include {corner.header}", f".include {corner.netlist}",
              f".include {bench.ROOT / 'design/dac_array.spice'}",
              f".include {bench.ROOT / 'design/gainslope_dco.spice'}",
-             harness, f".param word={word} coarse={coarse}", circuit, presets, ".end"]
+             harness, f".param word={word} coarse={coarse} dwa={dwa}", circuit, presets, ".end"]
     return "\n".join(parts) + "\n"
 
 
@@ -72,42 +77,53 @@ wrdata {wave} diff v(xcore.gp) v(xcore.gn) v(vbv) v(vctrl)
 
 
 def presets(corner, words, coarse):
-    """The presets for each word, at the word's upper level and the same coarse code."""
+    """The presets for each word, at the word's upper level and the same coarse code. The words'
+    searches run side by side, each in its word's folder."""
     points = bench.control_points(corner, [(word >> 12, corner.vdd) for word in words])
-    lines = []
-    for word, point in zip(words, points):
-        offsets = np.array([bench.GATE_OFFSET_GUESS, 0.0])
-        slopes = np.ones(2)
-        previous = None
-        for _ in range(PRESET_RUNS):
-            errors = np.array(preset_transient(corner, f"preset{word}", point, coarse, *offsets))
-            print(f"preset{word}: gates {offsets[0] * 1e3:+.2f} mV, VCTRL {offsets[1] * 1e3:+.2f} mV "
-                  f"give {errors[0] * 1e3:+.2f} and {errors[1] * 1e3:+.2f} mV", file=sys.stderr)
-            if np.all(np.abs(errors) <= bench.GATE_TARGET):
-                break
-            # secant steps, each offset against its own error
-            if previous is not None:
-                moved = offsets - previous[0]
-                with np.errstate(divide="ignore", invalid="ignore"):
-                    estimate = (errors - previous[1]) / moved
-                usable = (np.abs(moved) > 1e-5) & (estimate > 0.2) & (estimate < 5)
-                slopes[usable] = estimate[usable]
-            previous = offsets.copy(), errors
-            offsets = offsets - errors / slopes
-        else:
-            raise bench.BenchError(f"preset{word}: no presets within {bench.GATE_TARGET * 1e3:.1f} mV "
-                                   f"after {PRESET_RUNS} runs")
-        lines.append(filter_presets(point, *offsets, top="xdco."))
-    return lines
+    jobs = [(word_corner(corner, index), word, point, coarse)
+            for index, (word, point) in enumerate(zip(words, points))]
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        return list(pool.map(lambda job: word_presets(*job), jobs))
 
 
-def run_words(corner, words, coarse, presets, minutes=45):
+def word_corner(corner, index):
+    folder = corner.folder / f"word{index}"
+    folder.mkdir(exist_ok=True)
+    return bench.Corner(corner.name, corner.vdd, corner.header, corner.netlist, folder)
+
+
+def word_presets(corner, word, point, coarse):
+    """Secant search for the gates' and VCTRL's presets of one word."""
+    offsets = np.array([bench.GATE_OFFSET_GUESS, 0.0])
+    slopes = np.ones(2)
+    previous = None
+    for _ in range(PRESET_RUNS):
+        errors = np.array(preset_transient(corner, f"preset{word}", point, coarse, *offsets))
+        print(f"preset{word}: gates {offsets[0] * 1e3:+.2f} mV, VCTRL {offsets[1] * 1e3:+.2f} mV "
+              f"give {errors[0] * 1e3:+.2f} and {errors[1] * 1e3:+.2f} mV", file=sys.stderr)
+        if np.all(np.abs(errors) <= bench.GATE_TARGET):
+            break
+        # secant steps, each offset against its own error
+        if previous is not None:
+            moved = offsets - previous[0]
+            with np.errstate(divide="ignore", invalid="ignore"):
+                estimate = (errors - previous[1]) / moved
+            usable = (np.abs(moved) > 1e-5) & (estimate > 0.2) & (estimate < 5)
+            slopes[usable] = estimate[usable]
+        previous = offsets.copy(), errors
+        offsets = offsets - errors / slopes
+    else:
+        raise bench.BenchError(f"preset{word}: no presets within {bench.GATE_TARGET * 1e3:.1f} mV "
+                               f"after {PRESET_RUNS} runs")
+    return filter_presets(point, *offsets, top="xdco.")
+
+
+def run_words(corner, words, coarse, dwa, presets, minutes=45, stop=STOP):
     runs = []
     for index, (word, preset) in enumerate(zip(words, presets)):
-        folder = corner.folder / f"word{index}"
-        folder.mkdir(exist_ok=True)
+        folder = word_corner(corner, index).folder
         bench.spiceinit(folder)
-        (folder / "whole.sp").write_text(deck(corner, word, coarse, preset))
+        (folder / "whole.sp").write_text(deck(corner, word, coarse, dwa, preset, stop))
         log = open(folder / "whole.log", "w")
         runs.append((folder, log, subprocess.Popen(["ngspice", "-b", "whole.sp"], cwd=folder,
                                                    stdout=log, stderr=subprocess.STDOUT)))
@@ -127,7 +143,7 @@ def run_words(corner, words, coarse, presets, minutes=45):
             if process.poll() is None:
                 process.kill()
             log.close()
-    return [figures(folder / "whole.txt") for folder, _, _ in runs]
+    return [figures(folder / "whole.txt", stop) for folder, _, _ in runs]
 
 
 def rerun_without_klu(folder, minutes):
@@ -145,20 +161,20 @@ def rerun_without_klu(folder, minutes):
     return result.returncode, text
 
 
-def load(path):
+def load(path, stop):
     waves = bench.read_waves(path, 7)
     time = waves[0]
     if time.size < 1000:
         raise bench.BenchError(f"{path}: only {time.size} points")
-    if time[-1] < STOP * 0.999:
+    if time[-1] < stop * 0.999:
         raise bench.BenchError(f"{path}: run ended at {time[-1] * 1e9:.1f} ns")
     return waves
 
 
-def figures(path):
+def figures(path, stop=STOP):
     """Frequency, swing and VCTRL over the last 50 modulator cycles, supply current over the run."""
-    time, tank, out, vctrl, isup, gate_p, gate_n, vbv = load(path)
-    start = STOP - WINDOW
+    time, tank, out, vctrl, isup, gate_p, gate_n, vbv = load(path, stop)
+    start = stop - WINDOW
     inside = time >= start
     _, tank_amplitudes = bench.cycle_amplitudes(time[inside], tank[inside])
     _, out_amplitudes = bench.cycle_amplitudes(time[inside], out[inside])
@@ -168,26 +184,41 @@ def figures(path):
                    for gate in (gate_p, gate_n)]
     return {
         "gate_error": max(gate_errors, key=abs),
-        "frequency": bench.frequency(time, tank, start, STOP),
+        "frequency": bench.frequency(time, tank, start, stop),
         "swing": out_amplitudes.mean(),
         "amplitude": tank_amplitudes.mean(),
         "envelope": bench.averaged_envelope_change(time, tank, 8 * MODULATOR_CYCLE),
-        "idd": bench.time_mean(time, isup, 0, STOP),
-        "vctrl": bench.time_mean(time, vctrl, start, STOP),
-        "drift": bench.time_mean(time, vctrl, STOP - MODULATOR_CYCLE, STOP)
+        "idd": bench.time_mean(time, isup, 0, stop),
+        "vctrl": bench.time_mean(time, vctrl, start, stop),
+        "drift": bench.time_mean(time, vctrl, stop - MODULATOR_CYCLE, stop)
         - bench.time_mean(time, vctrl, start, start + MODULATOR_CYCLE),
     }
 
 
+def dwa_setting():
+    """Data-weighted averaging on (1, the product's default) or off (0), from --at dwa=..."""
+    text = os.environ.get("SIGNOFF_DWA", "1")
+    try:
+        value = float(text)
+    except ValueError:
+        raise bench.BenchError(f"dwa={text} is neither 0 nor 1") from None
+    if value not in (0, 1):
+        raise bench.BenchError(f"dwa={text} is neither 0 nor 1")
+    return int(value)
+
+
 def measure(corner):
+    dwa = dwa_setting()
     if len(sys.argv) > 1 and sys.argv[1] == "typ":
         words = (int(float(os.environ.get("SIGNOFF_WORD", "131072"))),)
         coarse = int(float(os.environ.get("SIGNOFF_COARSE", "8")))
+        stop = STOP
     elif corner.name == "tt":
-        words, coarse = WORDS, 8
+        words, coarse, stop = WORDS, 8, STOP
     else:
-        words, coarse = WORDS[:1], 8
-    runs = run_words(corner, words, coarse, presets(corner, words, coarse))
+        words, coarse, stop = WORDS[:1], 8, SHORT_STOP
+    runs = run_words(corner, words, coarse, dwa, presets(corner, words, coarse), stop=stop)
+    bench.report("dwa", dwa)
     settled = all(run["envelope"] <= SETTLED for run in runs)
     gates_on_vbv = all(abs(run["gate_error"]) <= bench.GATE_TOLERANCE for run in runs)
     bench.report("envelope_change_pct", max(run["envelope"] for run in runs) * 100)

@@ -16,7 +16,7 @@ rcoarse3 c3_src c3 1k
 
 xlogic t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
 + t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
-+ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 logic_harness word={word}
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 logic_harness word={word} dwa={dwa}
 xdco vdd 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
 + t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 c0 c1 c2 c3 outp outn gainslope_dco
@@ -33,7 +33,7 @@ rkick xdco.tp xdco.tn 100k
 
 .control
 save v(xdco.tp) v(xdco.tn) v(outp) v(outn) v(xdco.vctrl) i(vsup) v(xdco.xcore.gp) v(xdco.xcore.gn) v(xdco.vbv)
-tran 10p 240n 0 10p
+tran 10p $STOP 0 10p
 let tank = v(xdco.tp) - v(xdco.tn)
 let out = v(outp) - v(outn)
 let isup = -i(vsup)

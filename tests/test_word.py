@@ -24,12 +24,24 @@ def test_out_of_range_is_refused(value, coarse, says):
         word.check(value, coarse)
 
 
+@pytest.mark.parametrize("dwa", ["2", "-1", "on", ""])
+def test_dwa_other_than_0_or_1_is_refused(dwa):
+    with pytest.raises(ValueError, match="neither 0"):
+        word.check("131072", "8", dwa)
+
+
+def test_dwa_settings_pass():
+    assert word.check("131072", "8", "0") == []
+    assert word.check("131072", "8", "1") == []
+
+
 def test_edge_codes_warn():
     assert "outside the usable range" in word.check("100", "8")[0]
     assert "outside the usable range" in word.check(str(63 * 4096), "8")[0]
 
 
-@pytest.mark.parametrize("args, says", [(["WORD=300000"], "0..262143"), (["COARSE=16"], "0..15")])
+@pytest.mark.parametrize("args, says", [(["WORD=300000"], "0..262143"), (["COARSE=16"], "0..15"),
+                                        (["DWA=2"], "neither 0")])
 def test_make_typ_stops_before_running(args, says):
     result = subprocess.run(["make", "-n", "-s", "check-word", *args], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0
