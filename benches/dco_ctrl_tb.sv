@@ -9,12 +9,13 @@ module dco_ctrl_tb;
 
   logic        clk = 1'b0;
   logic        rst_n;
+  logic        dwa;
   logic [17:0] word;
   logic [63:0] t;
 
-  dco_ctrl dut (.clk(clk), .rst_n(rst_n), .word(word), .t(t));
+  dco_ctrl dut (.clk(clk), .rst_n(rst_n), .dwa(dwa), .word(word), .t(t));
 
-  // stimulus: bit 20 rst_n, bits 17:0 word; expected: bit 64 check flag, bits 63:0 T
+  // stimulus: bit 21 dwa, bit 20 rst_n, bits 17:0 word; expected: bit 64 check flag, bits 63:0 T
   logic [23:0] stimulus [MaxVectors];
   logic [67:0] expected [MaxVectors];
 
@@ -35,6 +36,7 @@ module dco_ctrl_tb;
     $readmemh(expected_file, expected, 0, vector_count - 1);
 
     for (int index = 0; index < vector_count; index++) begin
+      dwa   = stimulus[index][21];
       rst_n = stimulus[index][20];
       word  = stimulus[index][17:0];
       #HalfPeriod clk = 1'b1;

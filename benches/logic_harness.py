@@ -27,7 +27,7 @@ def vector(names):
 def harness():
     pins = [f"T{index}" for index in range(LEVELS)]
     word_bits = list(range(WORD_BITS - 1, -1, -1))
-    cosim_inputs = ["clock", "reset_n"] + [f"word{bit}" for bit in word_bits]
+    cosim_inputs = ["clock", "reset_n", "dwa"] + [f"word{bit}" for bit in word_bits]
     # d_cosim fills dout_high (T63..T32), then dout_low (T31..T0), each MSB first
     cosim_outputs = [f"logic{index}" for index in range(LEVELS - 1, -1, -1)]
 
@@ -37,13 +37,14 @@ def harness():
         "* dco_ctrl at 450 MHz under ngspice d_cosim, driving T0 to T63 through 1 kOhm. The logic",
         "* drives 0 at the operating point, so a preset holds the thermometer code of word[17:12]",
         "* on T until the logic, in reset, drives the same code. The preset is released at",
-        "* (reset_clocks - 1) clock periods and rst_n at reset_clocks periods, and T can first",
-        "* leave the upper code on rising edge reset_clocks + 6, counted from 0 at half a period.",
-        "* reset_clocks must be 8 or more.",
+        "* (reset_clocks - 1) clock periods and rst_n at reset_clocks periods. Counting rising",
+        "* edges from 0 at half a period, the number of units on can first leave the upper code on",
+        "* edge reset_clocks + 6. With dwa=1 (data-weighted averaging, the default) the units on",
+        "* rotate from edge reset_clocks + 2. reset_clocks must be 8 or more.",
         "",
     ]
     lines += continued(".subckt logic_harness", pins, per_line=16)
-    lines.append("+ params: word=131072 reset_clocks=8")
+    lines.append("+ params: word=131072 reset_clocks=8 dwa=1")
     lines += [
         ".param period = {1/450e6}",
         ".param edge = 50p",
@@ -57,6 +58,9 @@ def harness():
         "* reset, released on a falling clock edge",
         "Vreset reset_a 0 pwl(0 0 {reset_release - edge/2} 0 {reset_release + edge/2} {vdd})",
         "",
+        "* static mode pin",
+        "Vdwa dwa_a 0 {vdd*dwa}",
+        "",
         "* frequency word",
     ]
     for bit in word_bits:
@@ -65,7 +69,7 @@ def harness():
                      f"{{vdd*(floor(word/{weight}) - 2*floor(word/{2 * weight}))}}")
 
     lines += ["", "* to the logic"]
-    analog_inputs = ["clock_a", "reset_a"] + [f"word{bit}_a" for bit in word_bits]
+    analog_inputs = ["clock_a", "reset_a", "dwa_a"] + [f"word{bit}_a" for bit in word_bits]
     lines += continued("Ainputs", vector(analog_inputs), vector(cosim_inputs), ["to_logic"])
     lines += [
         ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",

@@ -24,7 +24,8 @@ RESET_CLOCKS = 8
 STRETCH_CLOCKS = 4096
 
 # 24.5 and 40.5 are the whole testbench's words, 1 * 4096 and 62 * 4096 + 4095 the ends of the
-# usable range, and 0 + 4095 and 63 * 4096 + 4095 clamp at level 0 and 64.
+# usable range, and 0 + 4095 and 63 * 4096 + 4095 clamp at level 0 and 64. 32 + 1/4096 and
+# 31 + 4095/4096 sit on either side of mid code, where DWA's count of changing units has its kink.
 WORDS = [
     24 * 4096 + 2048,
     40 * 4096 + 2048,
@@ -34,9 +35,13 @@ WORDS = [
     32 * 4096 + 1365,
     1 * 4096,
     62 * 4096 + 4095,
+    31 * 4096 + 4095,
     4095,
     63 * 4096 + 4095,
 ]
+
+# runs with the pin toggled after half the sequence, one in each direction
+TOGGLED_WORDS = [(32 * 4096 + 1, 0), (31 * 4096 + 4095, 1)]
 
 
 class BenchError(Exception):
@@ -63,39 +68,47 @@ def compile_testbench(folder):
     return binary
 
 
+def stimulus_line(rst_n, word, dwa):
+    return f"{(dwa << 21) | (rst_n << 20) | word:06x}"
+
+
+def expected_line(t):
+    """A checked clock with T as the model gives it, or an unchecked clock for None."""
+    return "0" * 17 if t is None else f"{(1 << 64) | t:017x}"
+
+
 def vectors(sequence, check_from=None):
-    """Stimulus and expected lines for (rst_n, word) pairs, and the number of checked clocks.
+    """Stimulus and expected lines for (rst_n, word, dwa) triples.
 
     Clocks where the model has a value are checked, or with check_from every clock from there on.
     Where the model has no value yet, T is checked against 0, so an unknown T is still counted.
     """
     dut = model.DcoCtrl()
     stimulus, expected = [], []
-    checked = 0
-    for index, (rst_n, word) in enumerate(sequence):
-        t = dut.clock(rst_n, word)
-        stimulus.append(f"{(rst_n << 20) | word:06x}")
-        checking = t is not None if check_from is None else index >= check_from
-        if checking:
-            expected.append(f"{(1 << 64) | (t or 0):017x}")
-            checked += 1
+    for index, (rst_n, word, dwa) in enumerate(sequence):
+        t = dut.clock(rst_n, word, dwa)
+        stimulus.append(stimulus_line(rst_n, word, dwa))
+        if check_from is None:
+            expected.append(expected_line(t))
         else:
-            expected.append("0" * 17)
-    return stimulus, expected, checked
+            expected.append(expected_line(t or 0) if index >= check_from else expected_line(None))
+    return stimulus, expected
 
 
-def replay(binary, folder, name, sequence, check_from=None):
-    """Runs one sequence through the testbench and returns its counts and log."""
-    if len(sequence) > MAX_VECTORS:
-        raise BenchError(f"{name}: {len(sequence)} clocks, the testbench holds {MAX_VECTORS}")
-    stimulus, expected, checked = vectors(sequence, check_from)
+def run_vectors(binary, folder, name, stimulus, expected):
+    """Runs stimulus and expected lines through the testbench and returns its counts and log."""
+    if len(stimulus) != len(expected):
+        raise BenchError(f"{name}: {len(stimulus)} stimulus lines, {len(expected)} expected")
+    if len(stimulus) > MAX_VECTORS:
+        raise BenchError(f"{name}: {len(stimulus)} clocks, the testbench holds {MAX_VECTORS}")
+    checked = sum(line[0] == "1" for line in expected)
     stimulus_file = folder / f"{name}.stimulus.hex"
     expected_file = folder / f"{name}.expected.hex"
     stimulus_file.write_text("\n".join(stimulus) + "\n")
     expected_file.write_text("\n".join(expected) + "\n")
 
     result = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus_file}",
-                             f"+expected={expected_file}", f"+count={len(sequence)}"],
+                             f"+expected={expected_file}", f"+count={len(stimulus)}"],
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -105,6 +118,12 @@ def replay(binary, folder, name, sequence, check_from=None):
         raise BenchError(f"{name}: the testbench reported a problem\n{log}")
 
     return parse_counts(name, result.stdout, checked), log
+
+
+def replay(binary, folder, name, sequence, check_from=None):
+    """Runs one sequence through the testbench against the model."""
+    stimulus, expected = vectors(sequence, check_from)
+    return run_vectors(binary, folder, name, stimulus, expected)
 
 
 def parse_counts(name, text, checked):
@@ -126,38 +145,58 @@ def parse_counts(name, text, checked):
 
 # sequences
 
-def static_word(word):
+def static_word(word, dwa=0, toggle_at=None):
     # enough clocks for the whole sequence to leave the pipeline
     running = SEQUENCE_CLOCKS + model.LATENCY + 1
-    return [(0, word)] * RESET_CLOCKS + [(1, word)] * running
-
-
-def changing_words(seed):
-    generator = random.Random(seed)
-    sequence = [(0, WORDS[0])] * RESET_CLOCKS
-    sequence += [(1, generator.randrange(1 << 18)) for _ in range(STRETCH_CLOCKS)]
+    sequence = [(0, word, dwa)] * RESET_CLOCKS + [(1, word, dwa)] * running
+    if toggle_at is not None:
+        sequence[toggle_at:] = [(rst_n, word, 1 - dwa) for rst_n, word, _ in sequence[toggle_at:]]
     return sequence
 
 
-def reset_pulses(seed):
+def changing_words(seed, dwa=0, toggling=False):
+    # with toggling, the pin changes after 1 to 200 clocks each time
+    generator = random.Random(seed)
+    sequence = [(0, WORDS[0], dwa)] * RESET_CLOCKS
+    hold = generator.randint(1, 200) if toggling else None
+    while len(sequence) < RESET_CLOCKS + STRETCH_CLOCKS:
+        if toggling:
+            hold -= 1
+            if hold == 0:
+                dwa = 1 - dwa
+                hold = generator.randint(1, 200)
+        sequence.append((1, generator.randrange(1 << 18), dwa))
+    return sequence
+
+
+def reset_pulses(seed, dwa=0):
     # pulses of one to eight clocks, and a new word now and then
     generator = random.Random(seed)
-    sequence = [(0, WORDS[2])] * RESET_CLOCKS
+    sequence = [(0, WORDS[2], dwa)] * RESET_CLOCKS
     word = WORDS[0]
     while len(sequence) < RESET_CLOCKS + STRETCH_CLOCKS:
         if generator.random() < 0.03:
             word = generator.randrange(1 << 18)
         if generator.random() < 0.02:
-            sequence += [(0, word)] * generator.randint(1, 8)
+            sequence += [(0, word, dwa)] * generator.randint(1, 8)
         else:
-            sequence.append((1, word))
+            sequence.append((1, word, dwa))
     return sequence
 
 
 def segments():
-    named = [(f"word_{word:05x}", static_word(word)) for word in WORDS]
-    named.append(("changing", changing_words(11)))
-    named.append(("reset_pulses", reset_pulses(23)))
+    named = []
+    for dwa, mode in ((0, "off"), (1, "on")):
+        named += [(f"word_{word:05x}_{mode}", static_word(word, dwa)) for word in WORDS]
+    for word, dwa in TOGGLED_WORDS:
+        direction = "on" if dwa == 0 else "off"
+        named.append((f"word_{word:05x}_to_{direction}",
+                      static_word(word, dwa, toggle_at=RESET_CLOCKS + SEQUENCE_CLOCKS // 2)))
+    named.append(("changing_off", changing_words(11)))
+    named.append(("changing_on", changing_words(11, dwa=1)))
+    named.append(("changing_toggled", changing_words(17, toggling=True)))
+    named.append(("reset_pulses_off", reset_pulses(23)))
+    named.append(("reset_pulses_on", reset_pulses(23, dwa=1)))
     return named
 
 

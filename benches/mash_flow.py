@@ -26,6 +26,10 @@ CORNERS = {
 
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
+# dwa reaches its synchronizer's first flop through a false path, so check_setup lists that D
+# pin as an unconstrained endpoint. It is the one warning accepted.
+SYNCHRONIZER_WARNING = ["Warning: There is 1 unconstrained endpoint.", "dwa_meta$_DFF_P_/D"]
+
 
 class BenchError(Exception):
     pass
@@ -96,6 +100,26 @@ def route_violations(flow):
     return in_report
 
 
+def cell_area(flow):
+    """Area of the logic's cells in um^2, fill left out, from the final metrics and checked
+    against the final report."""
+    metrics = flow.logs / "6_report.json"
+    log = flow.logs / "6_report.log"
+    for path in (metrics, log):
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+    try:
+        area = float(json.loads(metrics.read_text())["finish__design__instance__area__stdcell"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"no cell area in {metrics}: {error}") from error
+    reported = re.findall(r"^Design area " + NUMBER + r" um\^2", log.read_text(), re.MULTILINE)
+    if len(reported) != 1:
+        raise BenchError(f"{log} holds {len(reported)} design areas, not one")
+    if not 0 < area < 1e7 or abs(area - float(reported[0])) > 1:
+        raise BenchError(f"cell area {area} um^2 in the metrics, {reported[0]} in the report")
+    return area
+
+
 def timing_script(flow, corner, library, scale, spef):
     rules = flow_home() / "platforms" / PLATFORM / "rcx_patterns.rules"
     return f"""read_liberty {library}
@@ -143,7 +167,8 @@ def read_timing(corner, text):
     inside = re.search(r"^check_setup begin\n(.*?)^check_setup end$", text, re.DOTALL | re.MULTILINE)
     if inside is None:
         raise BenchError(f"{corner}: check_setup did not run")
-    if inside.group(1).strip():
+    problems = [line.strip() for line in inside.group(1).splitlines() if line.strip()]
+    if problems and problems != SYNCHRONIZER_WARNING:
         raise BenchError(f"{corner}: check_setup found problems\n{inside.group(1)}")
 
     results = {}
@@ -206,6 +231,7 @@ def main():
     flow.run(home)
     flow_seconds = time.monotonic() - start
     violations = route_violations(flow)
+    area = cell_area(flow)
     corners = {corner: timing(flow, corner) for corner in CORNERS}
 
     print(f"flow on {NUM_CORES} cores: {flow_seconds:.0f} s, timing {time.monotonic() - start - flow_seconds:.0f} s")
@@ -214,6 +240,7 @@ def main():
         print(f"setup_slack_{corner}_ns = {figures['setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures['hold']:.4f}")
         print(f"t_window_{corner}_ps = {figures['t_window'] * 1e3:.1f}")
+    print(f"area_um2 = {area:.0f}")
     print(f"route_violations = {violations}")
     print(f"worst_slack_ns = {worst_slack(corners):.4f}")
 

@@ -1,4 +1,4 @@
-"""Bit-true model of dco_ctrl: an unsplit 1-1 MASH, the clamped level and its thermometer code."""
+"""Bit-true model of dco_ctrl: an unsplit 1-1 MASH, the clamped level, and the units it selects."""
 
 from collections import deque
 
@@ -27,6 +27,19 @@ def thermometer(level):
 
 def clamp_level(level):
     return max(0, min(LEVELS, level))
+
+
+def rotated(level, first):
+    """Units first to first+level-1, modulo 64, as an integer."""
+    if not 0 <= first < LEVELS:
+        raise ValueError(f"first unit {first} outside 0..{LEVELS - 1}")
+    code = thermometer(level) << first
+    return (code | code >> LEVELS) & ((1 << LEVELS) - 1)
+
+
+def changed_units(previous_t, t):
+    """Units that switch between two consecutive T words."""
+    return bin(previous_t ^ t).count("1")
 
 
 class Mash11:
@@ -65,20 +78,43 @@ def mash_sequence(x, count):
 class DcoCtrl:
     """Clock-by-clock model of the RTL.
 
-    clock(rst_n, word) takes the inputs sampled at one rising edge and returns T after that edge,
-    or None while the pipeline still holds values from before the first edge. A reset edge clears
-    the MASH and the dither of the levels still in flight behind the one leaving at that edge, as
-    the RTL's select register does.
+    clock(rst_n, word, dwa) takes the inputs sampled at one rising edge and returns T after that
+    edge, or None while T still depends on values from before the first edge or on an unknown
+    pointer. A reset edge clears the MASH and the dither of the levels still in flight behind the
+    one leaving at that edge, and the pointer. dwa passes two synchronizer flops, and the pointer
+    then advances only while their output is high.
     """
 
     def __init__(self):
         self.mash = Mash11()
         self.word_q = None
-        self.in_flight = deque([None] * (LATENCY - 1))
+        # (upper, y) of the words in the MASH and the level register
+        self.in_flight = deque([None] * (LATENCY - 2))
+        # (first, level) of the selection that T takes at the next edge
+        self.selection = None
+        self.pointer = None
+        self.dwa_meta = None
+        self.dwa_sync = None
 
-    def clock(self, rst_n, word):
-        # the level whose code and select were registered at the previous edge
-        leaving = self.in_flight.popleft()
+    def clock(self, rst_n, word, dwa=0):
+        t = None if self.selection is None else rotated(self.selection[1], self.selection[0])
+
+        entering = self.in_flight.popleft()
+        if not rst_n:
+            self.selection = None if entering is None else (0, entering[0])
+            self.pointer = 0
+        else:
+            if entering is None or self.pointer is None:
+                self.selection = None
+            else:
+                upper, y = entering
+                self.selection = (self.pointer, clamp_level(upper + y))
+            if self.dwa_sync == 0:
+                self.pointer = 0
+            elif self.dwa_sync is None or self.selection is None:
+                self.pointer = None
+            else:
+                self.pointer = sum(self.selection) % LEVELS
 
         if self.word_q is None:
             entry = None
@@ -92,7 +128,5 @@ class DcoCtrl:
         self.in_flight.append(entry)
         self.word_q = word
 
-        if leaving is None:
-            return None
-        upper, y = leaving
-        return thermometer(clamp_level(upper + y))
+        self.dwa_sync, self.dwa_meta = self.dwa_meta, dwa
+        return t

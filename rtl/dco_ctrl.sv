@@ -1,23 +1,34 @@
 // Fine control of the DCO: the upper 6 bits of the frequency word set a DAC level and a 1-1 MASH
-// on the lower 12 bits dithers it by -1 to +2, so T[63:0] carries the thermometer code of level
-// upper + y (0 to 64). The four candidate codes (upper-1 to upper+2, clamped) are registered ahead
-// of time and a registered one-hot y picks each bit through a 4:1 mux, and T is registered once
-// more so that the select skew never glitches the DAC. T follows the word six clocks late.
+// on the lower 12 bits dithers it by -1 to +2, so T[63:0] selects level = upper + y units (0 to
+// 64). With dwa low they are units 0 to level-1, the thermometer code. With dwa high they are the
+// level units that follow the last unit used, modulo 64 (data-weighted averaging). Either way the
+// selection is registered as its first and end unit and a wrap flag, T decodes it into its own
+// registers, and T follows the word six clocks late.
 
 module dco_ctrl (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        dwa,
   input  logic [17:0] word,
   output logic [63:0] t
 );
 
   localparam int UpperDelay = 4;
+  localparam int Units = 64;
 
   // input register
   logic [17:0] word_q;
 
   always_ff @(posedge clk)
     word_q <= word;
+
+  // dwa is a static pin set from outside the clock domain
+  logic dwa_meta, dwa_sync;
+
+  always_ff @(posedge clk) begin
+    dwa_meta <= dwa;
+    dwa_sync <= dwa_meta;
+  end
 
   // modulator
   logic signed [2:0] y;
@@ -30,8 +41,8 @@ module dco_ctrl (
   );
 
   // The upper code waits for the modulator, so that a level always pairs the upper code and the
-  // fraction of the same word. This chain and the code registers have no reset because they
-  // carry the word's own level to T while rst_n is low.
+  // fraction of the same word. This chain has no reset because it carries the word's own level
+  // to T while rst_n is low.
   logic [5:0] upper [UpperDelay];
 
   always_ff @(posedge clk) begin
@@ -40,33 +51,52 @@ module dco_ctrl (
       upper[stage] <= upper[stage-1];
   end
 
-  // candidate codes, bit i of level L is (L > i)
-  logic [63:0] code [4];
+  // level, held to 0..64
+  logic signed [7:0] dithered;
+  logic [6:0] level;
 
-  always_ff @(posedge clk)
-    for (int offset = 0; offset < 4; offset++)
-      for (int bit_index = 0; bit_index < 64; bit_index++)
-        code[offset][bit_index] <= (7'(upper[UpperDelay-1]) + 7'(offset)) > 7'(bit_index + 1);
-
-  // one-hot select, select[k] picks level upper - 1 + k
-  logic [3:0] select;
+  assign dithered = $signed({2'b00, upper[UpperDelay-2]}) + 8'(y);
 
   always_ff @(posedge clk) begin
     if (!rst_n)
-      select <= 4'b0010;
+      level <= {1'b0, upper[UpperDelay-2]};
+    else if (dithered < 0)
+      level <= '0;
+    else if (dithered > 8'(Units))
+      level <= 7'(Units);
     else
-      case (y)
-        -3'sd1:  select <= 4'b0001;
-        3'sd1:   select <= 4'b0100;
-        3'sd2:   select <= 4'b1000;
-        default: select <= 4'b0010;
-      endcase
+      level <= dithered[6:0];
   end
 
-  // output mux and register
+  // Selection: units first to end-1, or with wrap set the units outside end to first-1. The
+  // pointer is the first unit of the next selection, and stays at 0 while dwa_sync is low, so
+  // the selection is then the thermometer code and the first selection after dwa rises starts
+  // at unit 0.
+  logic [5:0] pointer, first, end_unit;
+  logic       wrap;
+  logic [6:0] next_pointer;
+
+  assign next_pointer = {1'b0, pointer} + level;
+
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      pointer  <= '0;
+      first    <= '0;
+      end_unit <= upper[UpperDelay-1];
+      wrap     <= 1'b0;
+    end else begin
+      pointer  <= dwa_sync ? next_pointer[5:0] : '0;
+      first    <= pointer;
+      end_unit <= next_pointer[5:0];
+      wrap     <= next_pointer[6];
+    end
+  end
+
+  // Output decode and register. Bit i is (i >= first) xor (i >= end_unit), inverted on a wrap,
+  // which also gives all 64 units for level 64, where end_unit equals first.
   always_ff @(posedge clk)
-    for (int bit_index = 0; bit_index < 64; bit_index++)
-      t[bit_index] <= (select[0] & code[0][bit_index]) | (select[1] & code[1][bit_index])
-                    | (select[2] & code[2][bit_index]) | (select[3] & code[3][bit_index]);
+    for (int bit_index = 0; bit_index < Units; bit_index++)
+      t[bit_index] <= (7'(bit_index) >= {1'b0, first}) ^ (7'(bit_index) >= {1'b0, end_unit})
+                    ^ wrap;
 
 endmodule

@@ -4,14 +4,15 @@
 // halves keep this order in the built model.
 
 module dco_ctrl_cosim (
-  input  wire [19:0] din,        // clk, rst_n, word[17:0]
+  input  wire [20:0] din,        // clk, rst_n, dwa, word[17:0]
   output wire [31:0] dout_high,  // T[63:32]
   output wire [31:0] dout_low    // T[31:0]
 );
 
   dco_ctrl control (
-    .clk   (din[19]),
-    .rst_n (din[18]),
+    .clk   (din[20]),
+    .rst_n (din[19]),
+    .dwa   (din[18]),
     .word  (din[17:0]),
     .t     ({dout_high, dout_low})
   );

@@ -1,8 +1,8 @@
 // Second-order 1-1 MASH for a 12-bit fraction, with NTF (1 - z^-1)^2. Each 12-bit accumulator is
 // split into two 6-bit halves, the upper half adding one clock after the lower half with the
 // registered carry, and the upper input bits are delayed one clock to match. The halves then hold
-// the exact state of an unsplit 1-1 MASH, and y = c1 + c2 - c2(z^-1) (-1 to +2) leaves the y
-// register three clocks after x is sampled.
+// the exact state of an unsplit 1-1 MASH. y = c1 + c2 - c2(z^-1) (-1 to +2) is decoded from the
+// carry registers three clocks after x is sampled, and the parent registers it.
 
 module mash11 (
   input  logic              clk,
@@ -36,7 +36,6 @@ module mash11 (
       carry2         <= 1'b0;
       carry1_delayed <= 1'b0;
       carry2_delayed <= 1'b0;
-      y              <= '0;
     end else begin
       {carry1_low, sum1_low}  <= {1'b0, sum1_low} + {1'b0, x[5:0]};
       x_high                  <= x[11:6];
@@ -48,9 +47,10 @@ module mash11 (
       // c1 of a sample is ready one clock before its c2
       carry1_delayed <= carry1;
       carry2_delayed <= carry2;
-      y <= $signed({2'b00, carry1_delayed}) + $signed({2'b00, carry2})
-         - $signed({2'b00, carry2_delayed});
     end
   end
+
+  assign y = $signed({2'b00, carry1_delayed}) + $signed({2'b00, carry2})
+           - $signed({2'b00, carry2_delayed});
 
 endmodule

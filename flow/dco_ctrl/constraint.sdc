@@ -51,6 +51,9 @@ set inputs [all_inputs -no_clocks]
 set_input_delay {*}$port_clock -max 0.6 $inputs
 set_input_delay {*}$port_clock -min 0.0 $inputs
 
+# dwa is a static mode pin from outside the clock domain, taken only by its synchronizer
+set_false_path -from [get_ports dwa]
+
 # Skew of T. Every T bit must change between 0.05 and 0.8 ns after the mean clock edge at the
 # registers, at both corners. That window holds the clock skew and the spread of clock to output
 # over all 64 bits, at the slow corner's latest and the fast corner's earliest.

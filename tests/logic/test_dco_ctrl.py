@@ -1,6 +1,5 @@
-"""Smoke tests of dco_ctrl: the model against hand-worked cases, then the RTL against the model."""
+"""dco_ctrl: the model against hand-worked cases, then the RTL against the model and by hand."""
 
-import random
 import shutil
 import subprocess
 import sys
@@ -8,18 +7,20 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
-import dco_ctrl_model as model  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = [ROOT / "rtl" / "mash11.sv", ROOT / "rtl" / "dco_ctrl.sv"]
-BENCH = ROOT / "benches" / "dco_ctrl_tb.sv"
+sys.path.insert(0, str(ROOT / "benches"))
+import mash_bench as bench  # noqa: E402
 
-# words of the whole-circuit testbench and the range ends
+model = bench.model
+
 WORD_24_5 = 24 * 4096 + 2048
 WORD_40_5 = 40 * 4096 + 2048
 CHECKED_WORDS = [WORD_24_5, WORD_40_5, 131081, 0, 4095, 1 * 4096 + 1, 62 * 4096 + 4095,
-                 63 * 4096 + 4095, 63 * 4096, 32 * 4096 + 4094]
+                 63 * 4096 + 4095, 63 * 4096, 32 * 4096 + 4094, 31 * 4096 + 4095]
+
+# levels 31, 33, 32, 32 from pointer 0, with DWA and without
+DWA_CODES = [(1 << 31) - 1, ((1 << 33) - 1) << 31, (1 << 32) - 1, ((1 << 32) - 1) << 32]
+THERMOMETER_CODES = [(1 << 31) - 1, (1 << 33) - 1, (1 << 32) - 1, (1 << 32) - 1]
 
 
 # model against hand-worked answers
@@ -73,113 +74,150 @@ def test_mash_refuses_wide_input():
         model.Mash11().step(4096)
 
 
+def test_rotated_selection():
+    assert model.rotated(3, 0) == 0b111
+    assert model.rotated(3, 5) == 0b111 << 5
+    assert model.rotated(3, 62) == (1 << 63) | (1 << 62) | 1
+    assert model.rotated(0, 40) == 0
+    assert model.rotated(64, 40) == (1 << 64) - 1
+    with pytest.raises(ValueError):
+        model.rotated(3, 64)
+
+
+def test_changed_units():
+    assert model.changed_units(0b1100, 0b0110) == 2
+    assert model.changed_units(0b0110, 0b1100) == 2
+    assert model.changed_units(0, (1 << 64) - 1) == 64
+    assert model.changed_units(DWA_CODES[0], DWA_CODES[0]) == 0
+
+
+def test_changed_units_by_hand():
+    # The selections rotate through the array, so consecutive codes barely overlap and nearly
+    # every unit switches each clock. The thermometer code switches only the level's difference.
+    assert [model.rotated(level, first) for level, first in
+            [(31, 0), (33, 31), (32, 0), (32, 32)]] == DWA_CODES
+    assert [model.changed_units(a, b) for a, b in zip(DWA_CODES, DWA_CODES[1:])] == [64, 63, 64]
+    assert [model.changed_units(a, b) for a, b in
+            zip(THERMOMETER_CODES, THERMOMETER_CODES[1:])] == [2, 1, 0]
+
+
 def test_model_latency_and_reset_level():
+    for dwa in (0, 1):
+        dut = model.DcoCtrl()
+        outputs = [dut.clock(0, WORD_40_5, dwa) for _ in range(10)]
+        assert outputs[:model.LATENCY] == [None] * model.LATENCY
+        assert outputs[model.LATENCY:] == [model.thermometer(40)] * (10 - model.LATENCY)
+
+
+def test_model_dwa_off_is_the_thermometer_code():
     dut = model.DcoCtrl()
-    outputs = [dut.clock(0, WORD_40_5) for _ in range(10)]
-    assert outputs[:model.LATENCY] == [None] * model.LATENCY
-    assert outputs[model.LATENCY:] == [model.thermometer(40)] * (10 - model.LATENCY)
+    sequence = bench.changing_words(5)
+    for rst_n, word, dwa in sequence:
+        t = dut.clock(rst_n, word, dwa)
+        assert t is None or t == model.thermometer(t.bit_count())
+
+
+def test_model_pointer_follows_the_last_unit():
+    # With a fraction of 0 every level is the upper code. The first selection after reset starts
+    # at unit 0, and each one after it where the one before ended.
+    dut = model.DcoCtrl()
+    codes = [dut.clock(rst_n, 20 * 4096, 1) for rst_n in [0] * 8 + [1] * 20]
+    assert codes[8:10] == [model.thermometer(20)] * 2
+    assert codes[10:14] == [model.rotated(20, 20), model.rotated(20, 40),
+                            model.rotated(20, 60), model.rotated(20, 16)]
+
+
+@pytest.mark.parametrize("dwa_from", [0, 1])
+def test_model_pin_takes_four_clocks(dwa_from):
+    # two synchronizer flops, the pointer, then the selection: a pin first sampled in its new
+    # state at edge k changes the first unit of T at edge k + 4
+    toggle_at = 40
+    word = 20 * 4096
+    dut = model.DcoCtrl()
+    firsts = []
+    for clock in range(60):
+        dwa = dwa_from if clock < toggle_at else 1 - dwa_from
+        t = dut.clock(0 if clock < 8 else 1, word, dwa)
+        firsts.append(None if t is None else (t & -t).bit_length() - 1)
+    rotating = [clock for clock in range(9, 60) if firsts[clock] != 0]
+    if dwa_from:
+        assert max(rotating) == toggle_at + 3
+    else:
+        assert min(rotating) == toggle_at + 4
 
 
 # RTL against the model
 
-def vectors_for(sequence):
-    """Stimulus and expected lines for a list of (rst_n, word) pairs."""
-    dut = model.DcoCtrl()
-    stimulus, expected = [], []
-    for rst_n, word in sequence:
-        t = dut.clock(rst_n, word)
-        stimulus.append(f"{(rst_n << 20) | word:06x}")
-        expected.append("0" * 17 if t is None else f"{(1 << 64) | t:017x}")
-    return stimulus, expected
+@pytest.fixture(scope="session")
+def icarus(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("icarus")
+    return folder, bench.compile_testbench(folder)
 
 
-def static_words():
+def static_words(dwa):
     sequence = []
     for word in CHECKED_WORDS:
-        sequence += [(0, word)] * 8 + [(1, word)] * 300
+        sequence += [(0, word, dwa)] * 8 + [(1, word, dwa)] * 300
     return sequence
-
-
-def changing_words(seed):
-    generator = random.Random(seed)
-    sequence = [(0, WORD_24_5)] * 8
-    for _ in range(3000):
-        sequence.append((1, generator.randrange(1 << 18)))
-    return sequence
-
-
-def reset_pulses(seed):
-    generator = random.Random(seed)
-    sequence = [(0, 131081)] * 8
-    word = WORD_24_5
-    for _ in range(3000):
-        if generator.random() < 0.02:
-            word = generator.randrange(1 << 18)
-        sequence.append((0 if generator.random() < 0.03 else 1, word))
-    return sequence
-
-
-@pytest.fixture(scope="session")
-def simulator(tmp_path_factory):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("Icarus Verilog is not installed")
-    folder = tmp_path_factory.mktemp("icarus")
-    binary = folder / "dco_ctrl_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary), str(BENCH),
-                    *map(str, SOURCES)], check=True)
-    return folder, binary
-
-
-def run_bench(simulator, name, stimulus, expected):
-    folder, binary = simulator
-    stimulus_file = folder / f"{name}.stimulus.hex"
-    expected_file = folder / f"{name}.expected.hex"
-    stimulus_file.write_text("\n".join(stimulus) + "\n")
-    expected_file.write_text("\n".join(expected) + "\n")
-    result = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus_file}",
-                             f"+expected={expected_file}", f"+count={len(stimulus)}"],
-                            capture_output=True, text=True, check=True)
-    counts = {}
-    for line in result.stdout.splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0] in ("checked_clocks", "mismatches", "unknown_bits"):
-            counts[fields[0]] = int(fields[1])
-    assert set(counts) == {"checked_clocks", "mismatches", "unknown_bits"}, result.stdout
-    return counts, result.stdout
 
 
 @pytest.mark.parametrize("name, sequence", [
-    ("static", static_words()),
-    ("changing", changing_words(11)),
-    ("reset_pulses", reset_pulses(23)),
+    ("static_off", static_words(0)),
+    ("static_on", static_words(1)),
+    ("changing_off", bench.changing_words(11)[:3000]),
+    ("changing_on", bench.changing_words(11, dwa=1)[:3000]),
+    ("changing_toggled", bench.changing_words(17, toggling=True)[:3000]),
+    ("reset_pulses_on", bench.reset_pulses(23, dwa=1)[:3000]),
+    ("toggled_on", bench.static_word(32 * 4096 + 1, 0, toggle_at=500)[:1000]),
+    ("toggled_off", bench.static_word(31 * 4096 + 4095, 1, toggle_at=500)[:1000]),
 ])
-def test_rtl_matches_model(simulator, name, sequence):
-    stimulus, expected = vectors_for(sequence)
-    counts, log = run_bench(simulator, name, stimulus, expected)
+def test_rtl_matches_model(icarus, name, sequence):
+    folder, binary = icarus
+    counts, log = bench.replay(binary, folder, name, sequence)
     assert counts["checked_clocks"] == len(sequence) - model.LATENCY
     assert counts["mismatches"] == 0, log
     assert counts["unknown_bits"] == 0, log
 
 
-def test_no_unknown_bits_after_reset(simulator):
-    # power-up state is unknown in Icarus: six reset clocks must define every bit of T
-    sequence = [(0, WORD_24_5)] * model.LATENCY + [(1, WORD_24_5)] * 50
-    stimulus, expected = vectors_for(sequence)
-    counts, log = run_bench(simulator, "reset", stimulus, expected)
-    assert counts["checked_clocks"] == 50
-    assert counts["unknown_bits"] == 0, log
+@pytest.mark.parametrize("dwa, codes", [(1, DWA_CODES), (0, THERMOMETER_CODES)])
+def test_rtl_changed_units_by_hand(icarus, dwa, codes):
+    # The words sampled at clocks 3 to 6 enter the selection stage at edges 8 to 11, the first
+    # after reset, so their codes leave T at edges 9 to 12 from pointer 0. The expected codes
+    # are written out rather than taken from the model.
+    folder, binary = icarus
+    levels = [31, 31, 31, 31, 33, 32, 32] + [32] * 8
+    sequence = [(0 if clock < 8 else 1, level * 4096, dwa) for clock, level in enumerate(levels)]
+    stimulus = [bench.stimulus_line(*inputs) for inputs in sequence]
+    expected = [bench.expected_line(None)] * len(sequence)
+    expected[9:13] = [bench.expected_line(code) for code in codes]
+    counts, log = bench.run_vectors(binary, folder, f"by_hand_{dwa}", stimulus, expected)
+    assert counts["checked_clocks"] == 4
     assert counts["mismatches"] == 0, log
+    assert counts["unknown_bits"] == 0, log
 
 
-def test_bench_sees_a_one_clock_slip(simulator):
+def test_bench_sees_a_one_clock_slip(icarus):
     # the same run against the model one clock late must fail, or the comparison proves nothing
-    stimulus, expected = vectors_for(changing_words(11))
-    counts, _ = run_bench(simulator, "slipped", stimulus, ["0" * 17] + expected[:-1])
+    folder, binary = icarus
+    stimulus, expected = bench.vectors(bench.changing_words(11, dwa=1)[:3000])
+    counts, _ = bench.run_vectors(binary, folder, "slipped", stimulus,
+                                  [bench.expected_line(None)] + expected[:-1])
     assert counts["mismatches"] > 100
+
+
+def test_bench_sees_the_wrong_mode(icarus):
+    # The RTL runs with DWA on, the model with it off. They agree only on the clocks where the
+    # pointer happens to be at unit 0.
+    folder, binary = icarus
+    sequence = bench.static_word(32 * 4096 + 9, 1)[:500]
+    stimulus = [bench.stimulus_line(*inputs) for inputs in sequence]
+    _, expected = bench.vectors([(rst_n, word, 0) for rst_n, word, _ in sequence])
+    counts, _ = bench.run_vectors(binary, folder, "wrong_mode", stimulus, expected)
+    assert counts["mismatches"] > 300
 
 
 def test_lint_clean():
     if shutil.which("verilator") is None:
         pytest.fail("Verilator is not installed")
     subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "dco_ctrl",
-                    *map(str, SOURCES)], check=True)
+                    *map(str, bench.SOURCES)], check=True)

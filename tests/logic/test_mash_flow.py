@@ -30,8 +30,15 @@ VIOLATION = """  violation type: Short
 
 # timing
 
-def test_timing_is_read():
-    figures = mash_flow.read_timing("slow", TIMING_LOG)
+SYNCHRONIZER = "Warning: There is 1 unconstrained endpoint.\n  dwa_meta$_DFF_P_/D\n"
+
+
+@pytest.mark.parametrize("log", [
+    TIMING_LOG,
+    TIMING_LOG.replace("check_setup end", SYNCHRONIZER + "check_setup end"),
+])
+def test_timing_is_read(log):
+    figures = mash_flow.read_timing("slow", log)
     assert figures["setup"] == pytest.approx(0.0983)
     assert figures["hold"] == pytest.approx(-0.0125)
     assert figures["t_window"] == pytest.approx(0.182)
@@ -44,6 +51,12 @@ def test_timing_is_read():
     TIMING_LOG.replace("result hold -0.0125\n", ""),
     TIMING_LOG.replace("result t_bits 64", "result t_bits 63"),
     TIMING_LOG.replace("check_setup end", "Warning: There are 3 unconstrained endpoints.\ncheck_setup end"),
+    TIMING_LOG.replace("check_setup end", "Warning: There is 1 unconstrained endpoint.\n"
+                       "  word_q[3]$_DFF_P_/D\ncheck_setup end"),
+    TIMING_LOG.replace("check_setup end", "Warning: There are 2 unconstrained endpoints.\n"
+                       "  dwa_meta$_DFF_P_/D\n  word_q[3]$_DFF_P_/D\ncheck_setup end"),
+    TIMING_LOG.replace("check_setup end",
+                       SYNCHRONIZER + "Warning: There is 1 clock loop.\ncheck_setup end"),
     TIMING_LOG.replace("check_setup begin\ncheck_setup end\n", ""),
     TIMING_LOG + "result setup 0.5\n",
     "",
@@ -106,3 +119,42 @@ def test_missing_report_fails(tmp_path, missing):
     (getattr(flow, folder) / name).unlink()
     with pytest.raises(mash_flow.BenchError):
         mash_flow.route_violations(flow)
+
+
+# cell area
+
+def finished(tmp_path, in_metrics, report):
+    flow = mash_flow.Flow(tmp_path)
+    flow.logs.mkdir(parents=True, exist_ok=True)
+    (flow.logs / "6_report.json").write_text(
+        json.dumps({"finish__design__instance__area__stdcell": in_metrics,
+                    "finish__design__instance__area__class:fill_cell": 17663.2}))
+    (flow.logs / "6_report.log").write_text(f"finish report_design_area\n{report}\n")
+    return flow
+
+
+def test_area_is_read(tmp_path):
+    flow = finished(tmp_path, 20090.9, "Design area 20091 um^2 53% utilization.")
+    assert mash_flow.cell_area(flow) == pytest.approx(20090.9)
+
+
+@pytest.mark.parametrize("in_metrics, report", [
+    (20090.9, "Design area 40182 um^2 53% utilization."),
+    (10045.5, "Design area 20091 um^2 53% utilization."),
+    (20090.9, "Design area 20091 um^2 53% utilization.\nDesign area 20091 um^2 53% utilization."),
+    (20090.9, "no area here"),
+    ("ERR", "Design area 20091 um^2 53% utilization."),
+    (None, "Design area 20091 um^2 53% utilization."),
+    (0, "Design area 0 um^2 0% utilization."),
+])
+def test_bad_area_fails(tmp_path, in_metrics, report):
+    with pytest.raises(mash_flow.BenchError):
+        mash_flow.cell_area(finished(tmp_path, in_metrics, report))
+
+
+@pytest.mark.parametrize("missing", ["6_report.json", "6_report.log"])
+def test_missing_area_report_fails(tmp_path, missing):
+    flow = finished(tmp_path, 20090.9, "Design area 20091 um^2 53% utilization.")
+    (flow.logs / missing).unlink()
+    with pytest.raises(mash_flow.BenchError):
+        mash_flow.cell_area(flow)
