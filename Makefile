@@ -69,8 +69,9 @@ model:
 # the datasheet from a finished signoff run, e.g. make datasheet RUN="clean-clone .ci/run of 628b48b, 2026-12-20"
 RUNDIR ?= build/signoff/gainslope_dco
 RUN ?=
+MODES ?=
 datasheet:
-	python3 doc/datasheet.py $(RUNDIR) --run "$(RUN)"
+	python3 doc/datasheet.py $(RUNDIR) --run "$(RUN)" $(if $(MODES),--modes $(MODES))
 
 unit:
 	python3 -m pytest -q tests

@@ -30,6 +30,8 @@ REJECTION_AT_HZ = 1e6
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 CODE_LINE = re.compile(r"code (\d+): (\S+), (\S+), (\S+) GHz")
+FIGURE_LINE = re.compile(r"^(\S+) = (\S+)\s*$", re.M)
+MODE_FIGURES = {"on": ("pn_1mhz_dbc", "spur_dbc"), "off": ("pn_1mhz_dwa_off_dbc", "spur_dwa_off_dbc")}
 SAMPLE = re.compile(r"(\S+) sample (\d+)")
 
 
@@ -199,6 +201,64 @@ def load_coverage(run, corners):
     return reach
 
 
+def printed_figures(path):
+    """The 'name = number' lines of a bench's log, each name once."""
+    figures = {}
+    for match in FIGURE_LINE.finditer(need(path).read_text()):
+        name = match.group(1)
+        if name in figures:
+            raise InputError(f"{path}: {name} is printed twice")
+        figures[name] = number(match.group(2), f"{path}: {name}")
+    return figures
+
+
+def load_modes(run, results, modes_run=None):
+    """Phase-noise density and largest spur in each DWA setting, worst over the model's corners and
+    samples, and the supply current at tt: the default mode's from this run, DWA off's from a
+    separate run of make modes, where one is given."""
+    modes = {mode: {"pn": None, "spur": None, "idd": None} for mode in MODE_FIGURES}
+    if results.get("phase_noise", {}).get("values"):
+        logs = sorted((run / "spec/model").glob("*/command.log"))
+        if not logs:
+            raise InputError(f"{run / 'spec/model'} holds no model log")
+        for mode, names in MODE_FIGURES.items():
+            for key, name in zip(("pn", "spur"), names):
+                values = []
+                for log in logs:
+                    figures = printed_figures(log)
+                    if name not in figures:
+                        raise InputError(f"{log}: {name} is missing")
+                    values.append(figures[name])
+                modes[mode][key] = max(values)
+    supply = results.get("supply_current", {}).get("values", {})
+    modes["on"]["idd"] = next((value for place, value in supply.items() if place == "tt"), None)
+    if modes_run is not None:
+        logs = sorted((modes_run / "spec/whole").glob("tt*/command.log"))
+        if len(logs) != 1:
+            raise InputError(f"{modes_run / 'spec/whole'} holds {len(logs)} logs of the whole testbench "
+                             "at tt, not one")
+        figures = printed_figures(logs[0])
+        if figures.get("dwa") != 0:
+            raise InputError(f"{logs[0]}: not a run with DWA off")
+        if "idd_ma" not in figures:
+            raise InputError(f"{logs[0]}: idd_ma is missing")
+        modes["off"]["idd"] = figures["idd_ma"]
+    return modes
+
+
+def modes_table(modes):
+    def shown(value, digits):
+        return "not measured in this run" if value is None else f"{value:.{digits}f}"
+
+    names = {"on": "DWA on (default)", "off": "DWA off (thermometer code)"}
+    lines = ["| Mode | Phase noise at 1 MHz (dBc/Hz) | Largest spur, 100 kHz to 10 MHz (dBc) | "
+             "Supply current at tt (mA) |", "|---|---|---|---|"]
+    for mode in ("on", "off"):
+        lines.append(f"| {names[mode]} | {shown(modes[mode]['pn'], 1)} | {shown(modes[mode]['spur'], 1)} | "
+                     f"{shown(modes[mode]['idd'], 2)} |")
+    return "\n".join(lines)
+
+
 def load_sweep(path):
     frequencies, control, gates = [], [], []
     for line_number, line in enumerate(need(path).read_text().splitlines(), 1):
@@ -333,8 +393,9 @@ PINS = """| Pin | Direction | Range | Notes |
 | IREF | input | 10 uA into the pin | bench current from which dco_bias derives every bias line |
 | WORD[17:0] | input | 0 to 262143 | frequency word, taken on the clock. WORD[17:12] is the DAC level, usable from 1 to 62 |
 | COARSE[3:0] | input, static | 0 to 15 | coarse bank setting, code 0 at the top of the range. Adjacent settings overlap |
+| DWA | input, static | 0 or 1 | 1 (the default) selects the DAC units by data-weighted averaging, 0 by the thermometer code. It passes a two-flop synchronizer, so it may change at any time |
 | CLK | input | 450 MHz | modulator clock (clk of dco_ctrl) |
-| RST_N | input | active low | synchronous reset (rst_n of dco_ctrl). While it is low, the MASH state is 0 and T carries the thermometer code of WORD[17:12] |
+| RST_N | input | active low | synchronous reset (rst_n of dco_ctrl). While it is low, the MASH state and the DWA pointer are 0 and T carries the thermometer code of WORD[17:12] |
 | OUTP, OUTN | output | at least {swing:g} mV differential peak | CML outputs, each loaded by 50 fF |
 
 The digital inputs swing from VSS to VDD. The coil (1 nH, Q of 12 at 1.8 GHz) sits between the
@@ -503,6 +564,17 @@ Each row measures the following.
 
 {definitions_table(rows)}
 
+## Modes
+
+The DAC's units are selected in one of two ways, set by the static pin DWA. With data-weighted
+averaging (the default) each clock takes the units that follow the last one used, so every unit
+is used equally and each unit's static error is shaped away from the offsets a PLL passes. With
+the thermometer code the units' errors fold the modulator's quantization into lines near the
+offset. The phase noise is a density with the lines taken out, and the spurs are judged apart,
+both from the model at every corner and mismatch sample of this run (worst shown).{context["modes_note"]}
+
+{modes_table(context["modes"])}
+
 ## Open items
 
 {pending}
@@ -548,7 +620,7 @@ AC sweep. The triangle marks the limit at 1 MHz.
 """
 
 
-def gather(run, config_path, pending_path, run_text):
+def gather(run, config_path, pending_path, run_text, modes_run=None):
     config = load_config(config_path)
     corners = [corner["name"] for corner in config["corners"]]
     values_path = run / "spec/values.csv"
@@ -583,8 +655,14 @@ def gather(run, config_path, pending_path, run_text):
     reach = load_coverage(run, corners)
     sweeps = load_rejection(run, corners, results["psrr"]["values"])
 
+    modes = load_modes(run, results, modes_run)
+    if modes_run is None:
+        modes_note = " The supply current with DWA off comes from `make modes`, which this run did not include."
+    else:
+        modes_note = f" The supply current with DWA off comes from the whole testbench in `{modes_run.name}`."
     return {
         "config": config, "run_text": run_text, "results": results, "pending": pending, "reach": reach, "whole": whole,
+        "modes": modes, "modes_note": modes_note,
         "images": {
             "coverage.png": plots.coverage(reach, LEVELS, BAND_GHZ),
             "fine_gain.png": plots.fine_gain(fine_gain, fine_row.get("min"), fine_row.get("max"), whole),
@@ -608,6 +686,8 @@ def main(argv=None):
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--out", default=str(OUT), help="the datasheet; its plots are written beside it")
+    parser.add_argument("--modes", default=None,
+                        help="the folder of a make modes run, for the supply current with DWA off")
     args = parser.parse_args(argv)
 
     run_text = " ".join(args.run_text.split())
@@ -619,7 +699,10 @@ def main(argv=None):
     try:
         if not (run / "spec").is_dir():
             raise InputError(f"{run / 'spec'} is missing, so {run} is not a finished signoff run folder")
-        context = gather(run, Path(args.config), Path(args.pending), run_text)
+        modes_run = None if args.modes is None else Path(args.modes).absolute()
+        if modes_run is not None and not modes_run.is_dir():
+            raise InputError(f"{modes_run} is missing")
+        context = gather(run, Path(args.config), Path(args.pending), run_text, modes_run)
         if not out.parent.is_dir():
             raise InputError(f"{out.parent} is missing")
     except InputError as error:

@@ -113,3 +113,54 @@ def test_command_line_fails_with_its_reason(case):
                              "--out", str(case / "doc/datasheet.md")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "values.csv is missing" in result.stderr
+
+
+def test_modes_table_and_dwa_pin(case):
+    text = generate(case)
+    assert "| DWA | input, static | 0 or 1 |" in text
+    assert "| DWA on (default) | not measured in this run | not measured in this run |" in text
+    assert "`make modes`, which this run did not include" in " ".join(text.split())
+
+
+MODEL_LOG = "model: a line of words\npn_1mhz_dbc = {on}\nspur_dbc = {spur}\npn_1mhz_dwa_off_dbc = {off}\nspur_dwa_off_dbc = -60\n"
+
+
+def model_run(tmp_path, logs):
+    for place, (on, spur, off) in logs.items():
+        folder = tmp_path / "run/spec/model" / place
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(MODEL_LOG.format(on=on, spur=spur, off=off))
+    return tmp_path / "run"
+
+
+MEASURED = {"phase_noise": {"values": {"tt": -114.0}}, "supply_current": {"values": {"tt": 8.1}}}
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_modes_take_the_worst_sample_in_either_order(tmp_path, order):
+    figures = dict(zip(order, [(-114.5, -75.0, -112.0), (-113.0, -80.0, -109.5)]))
+    modes = datasheet.load_modes(model_run(tmp_path, figures), MEASURED)
+    assert modes["on"] == {"pn": -113.0, "spur": -75.0, "idd": 8.1}
+    assert modes["off"] == {"pn": -109.5, "spur": -60.0, "idd": None}
+
+
+def test_modes_refuse_a_missing_or_garbled_figure(tmp_path):
+    run = model_run(tmp_path, {"tt": (-114.5, -75.0, -112.0)})
+    log = run / "spec/model/tt/command.log"
+    log.write_text(log.read_text().replace("spur_dwa_off_dbc = -60\n", ""))
+    with pytest.raises(datasheet.InputError, match="spur_dwa_off_dbc is missing"):
+        datasheet.load_modes(run, MEASURED)
+    log.write_text(log.read_text().replace("spur_dbc = -75.0", "spur_dbc = -7S.0"))
+    with pytest.raises(datasheet.InputError, match="not a number"):
+        datasheet.load_modes(run, MEASURED)
+
+
+def test_modes_read_the_supply_current_with_dwa_off(tmp_path):
+    run = model_run(tmp_path, {"tt": (-114.5, -75.0, -112.0)})
+    folder = tmp_path / "modes/spec/whole/tt_dwa_0.0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("dwa = 0\nidd_ma = 7.87\n")
+    assert datasheet.load_modes(run, MEASURED, tmp_path / "modes")["off"]["idd"] == 7.87
+    (folder / "command.log").write_text("dwa = 1\nidd_ma = 7.97\n")
+    with pytest.raises(datasheet.InputError, match="not a run with DWA off"):
+        datasheet.load_modes(run, MEASURED, tmp_path / "modes")
