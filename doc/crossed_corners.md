@@ -43,7 +43,7 @@ depend on it, and dac_switching, which does, runs at the locked corners in CI.
 
 The fine gain's widest crossing is x_ff_wcs, where the slow passives give the largest DAC step
 and the hot fast core the largest Kv: 243.1 Hz/LSB, inside the row and the target of 265. The
-previous record (2026-12-20) read 260.1 there, from core transients that still carried the VBV
-reference itself. The buffer's tail is nearly out of saturation at x_ss_bcs (10.6 mV above
+previous record (2026-12-20, made before the core transients took VBV from a source) read 260.1
+there; the cause of the difference was not looked into. The buffer's tail is nearly out of saturation at x_ss_bcs (10.6 mV above
 VDSAT), where the fast passives lower VBG. Its swing still holds 397 mV there, so nothing was
 changed, but it is the buffer's weakest case.
