@@ -6,7 +6,10 @@ files: headroom, range, stability and start-up at the worst corner with real loa
 sequences, and the CPU time of the longest run. Each finding below came with its failing case,
 and the plan was fixed for every one of them. A second reading of the plan added cases S1 and S2.
 The second revision, with the varactor gates AC-coupled and biased from a regulated VBV, was
-worked through the same way and added V1 to V6. Rows C1 and C2 are changes that came out of the
+worked through the same way and added V1 to V6. The third revision, with data-weighted averaging
+of the DAC units, a unit driver of matched edges and the phase noise read as a density with the
+spurs judged apart, was worked through by hand and with a bit-true 1-1 MASH in numpy over eight
+unit-error draws, and added W1 to W7. Rows C1 and C2 are changes that came out of the
 first circuits. The last column names the test or run that covers the finding, and its result
 where it has run.
 
@@ -71,9 +74,13 @@ where it has run.
      - Add, clamp and decode after the y register take about 3.3 ns at the slow corner with
        the derate, against 2.22 ns.
      - serious
-     - The four clamped thermometer codes are registered, and a registered one-hot y selects
-       each bit of T through a 4:1 mux.
-     - In the RTL. The timing row is pending until the logic's flow is built.
+     - The four clamped thermometer codes were registered, and a registered one-hot y selected
+       each bit of T through a 4:1 mux. With DWA the level is registered after the add and clamp,
+       the selection is registered as its first and end unit and a wrap flag, and T decodes it
+       into its own registers.
+     - logic_slack: 0.098 ns of setup slack at the slow corner with the mux (CI run of cf8deef);
+       with the DWA pipeline 0.134 ns setup at the slow corner and 0.056 ns hold at the fast one
+       (signoff sim of mash_flow, 2026-12-21).
    * - R9
      - The varactor sits in depletion, and the AC-coupled fallback crossed the C-V minimum, so
        Kv changed sign inside levels 1 to 62.
@@ -201,3 +208,65 @@ where it has run.
      - tests/logic checks the harness against the bit-true model, and the whole testbench
        reads 200.5 Hz/LSB at tt against 205.8 from fine_gain, 2.6% apart (CI run of aabcac6,
        2026-12-20).
+   * - W1
+     - The units' switching error follows the number of units that change each clock, which
+       rectifies the MASH's output. With DUMP's gate one inverter behind OUT's, 10 ps of net edge
+       asymmetry gives about -45 dBc at 110 kHz for 32 + 1/4096 with the thermometer code, and
+       about -62 dBc at 220 kHz with DWA, whose count kinks at upper code 32. No bench could see
+       it.
+     - serious
+     - dac_unit gets a driver whose switch gates cross low together (a NOR latch, each gate pulled
+       on through its own NOR and released through the other). dac_switching measures the net
+       charge per change in DWA's pattern at levels 16 and 32 at every corner, held by the
+       project's row switching at 0.09% or less, and the model counts the bit-true T's changes
+       times the net charge of its own switching run.
+     - switching reads 0.060, 0.065, 0.080 and 0.070% at tt, ss_hot, ss_cold and ff_cold; the
+       earlier two-inverter driver read -0.53% at tt and is the planted fault
+       dac_unit_inverter_chain (dac_switching, 2026-12-21, doc/notes/dac_unit_inverter_chain.md).
+       The model's spur row and the unit tests of the change count (levels 31, 33, 32, 32 give 64,
+       63 and 64 changes with DWA and 2, 1 and 0 without) cover the count.
+   * - W2
+     - A one-bit LSB dither moves each carry of the MASH by about half a clock over a 443-clock
+       period, so the folded line near 1 MHz keeps its power, and an integer word gains a line.
+     - serious
+     - No dither. DWA answers the folding.
+     - The model's spur row over its words and 8 samples, on records of 2^20 clocks.
+   * - W3
+     - A larger DAC step pulls VGB at level 32 out of its window and the fine gain at ff_cold
+       under 150 Hz/LSB, and buys less than 20 log k because the DAC's own noise grows with it.
+     - serious
+     - Left to the noise cut that follows this revision. The step is unchanged here.
+     - fine_gain prints VGB at level 32 at every corner; vctrl_noise prints the control path's
+       noise.
+   * - W4
+     - CI already missed its 30-minute aim, and DWA's switching and the new benches land on its
+       critical path.
+     - serious (budget)
+     - The lock starts with the whole circuit's rows. Coverage runs one code at a time and keeps
+       the gates within their tolerance, the coarse searches likewise, the whole testbench's
+       words at the non-typical corners stop at 170 ns, and the presets of the two words at tt run
+       side by side. The other mode's figures and the switching sweeps are make targets.
+     - A 20 ns scratch run of the whole circuit with DWA took 11% longer than with the thermometer
+       code (doc/notes/whole_dwa_runtime.md). Coverage at tt ran 53 core transients in place of 96
+       with the same margin (doc/notes/coverage_ci_time.md). The README records the clean-clone
+       CI time.
+   * - W5
+     - With the lines taken out of the density, both modes read nearly the same phase noise at
+       1 MHz, so the density alone could not choose the default.
+     - minor
+     - DWA on is the default, and the modes are compared by their largest spur too.
+     - The datasheet's table of modes, from the model's figures in both settings.
+   * - W6
+     - The DWA pin is asynchronous to the 450 MHz clock.
+     - minor
+     - DWA passes a two-flop synchronizer, and the pointer is held at 0 while it is low.
+     - mash_bench compares the RTL with the bit-true model with DWA off, on and toggled mid-run
+       in both directions, 0 mismatches over 217314 clocks (signoff sim of mash_bench,
+       2026-12-21).
+   * - W7
+     - DWA's drivers draw more current, about 0.3 mA at 63 changes a clock.
+     - minor
+     - Budget raised to 8.2 mA within the 9 mA limit.
+     - dac_switching prints the array's supply current at level 32, 0.23 to 0.26 mA above the
+       static level's over the four corners; supply_current is taken from the whole circuit in the
+       default mode.
