@@ -151,7 +151,9 @@ def run_deck(corner, name, body, minutes=10, operating_point=False):
     try:
         return run_deck_once(corner, name, body, minutes, operating_point)
     except BenchError:
-        if not failed_under_klu(body, (corner.folder / f"{name}.log").read_text()):
+        # a run past its time leaves no log, and its own error says so
+        log = corner.folder / f"{name}.log"
+        if not log.is_file() or not failed_under_klu(body, log.read_text()):
             raise
     print(f"{name}: the operating point failed under KLU, run again with SPARSE", file=sys.stderr)
     return run_deck_once(corner, name, body.replace(KLU, ""), minutes, operating_point)
@@ -324,19 +326,22 @@ def coarse_sources(coarse, vdd):
 # eight runs there. The whole testbench, psrr and vbv_ref's own bench keep the reference itself.
 
 
-def core_circuit(point, coarse, control=None):
+def core_circuit(point, coarse, control=None, tail="vbt", vbv=None):
     """Bias, core, coil and buffer with its loads, VBV at the reference's operating point, VCTRL
-    from a source unless other lines drive it."""
+    from a source unless other lines drive it. `tail` is the net on the tail's gate (vdd turns
+    the tail off), and `vbv` may replace VBV's value with an expression."""
     bits = " ".join(f"c{bit}" for bit in range(4))
     if control is None:
         control = f"vctrlsrc vset 0 {point.vctrl}\nrctrl vset vctrl {CONTROL_SOURCE_OHM}"
+    if vbv is None:
+        vbv = point.vbv
     return f"""{coarse_sources(coarse, point.vdd)}
 vsup vdd 0 {point.vdd}
 iref 0 iref 10u
 {control}
 xbias vdd 0 iref vbp vbpc vbf vbt vbb vbg vref dco_bias
-vvbvsrc vbv 0 {point.vbv}
-xcore vdd 0 vbt vbv vctrl vref {bits} tp tn ct dco_core
+vvbvsrc vbv 0 {vbv}
+xcore vdd 0 {tail} vbv vctrl vref {bits} tp tn ct dco_core
 xcoil tp tn ct coil
 xbuffer vdd 0 vbb vbg tp tn outp outn cml_buf
 xwires 0 vbp vbpc vbf vbt vbb vbg vref vbv 0 0 vctrl outp outn gainslope_wires
@@ -389,12 +394,12 @@ wrdata {wave} diff out v(xcore.gp) v(xcore.gn) v(vbv)
                 max(errors, key=abs), offset)
 
 
-def core_transient(corner, name, point, coarse, state=None):
+def core_transient(corner, name, point, coarse, state=None, target=GATE_TARGET):
     """A core transient measured once its envelope moves less than 0.2% over 10 ns and its gates'
-    mean lies within GATE_TARGET of VBV. A run that misses either is repeated, longer or with the
+    mean lies within `target` of VBV. A run that misses either is repeated, longer or with the
     gates' preset corrected, CORE_RUNS times at most; past that, a run within GATE_TOLERANCE
     still counts. `state` carries the gates' preset from one run to the next (by default the
-    module's own)."""
+    module's own), corrected by the last run's error even where that run was kept."""
     state = _gate_state if state is None else state
     stops = iter(CORE_STOPS_NS)
     stop_ns = next(stops)
@@ -410,10 +415,10 @@ def core_transient(corner, name, point, coarse, state=None):
             if 0.2 < slope < 5:
                 state["slope"] = slope
         previous = tone
-        if abs(tone.gate_error) > GATE_TARGET:
+        if abs(tone.gate_error) > target:
             offset -= tone.gate_error / state["slope"]
             continue
-        state["offset"] = offset
+        state["offset"] = offset - tone.gate_error / state["slope"]
         if tone.settle <= 0.002:
             return tone
         stop_ns = next(stops, None)
@@ -476,12 +481,14 @@ STEP_HZ = 22e6
 
 def nearest_coarse(corner, point, target=1.8e9, first=8, runs=8):
     """The coarse code whose frequency at this point lies nearest the target, by bracketing.
-    Higher codes switch in more capacitance and run lower."""
+    Higher codes switch in more capacitance and run lower. The search's runs keep their gates
+    within GATE_TOLERANCE only, because a code's frequency is compared with one 22 MHz away and
+    3 mV on the gates moves it by about 0.4 MHz."""
     tones = {}
 
     def tone(code):
         if code not in tones:
-            tones[code] = core_transient(corner, f"coarse{code}", point, code)
+            tones[code] = core_transient(corner, f"coarse{code}", point, code, target=GATE_TOLERANCE)
         return tones[code]
 
     code = first

@@ -1,6 +1,6 @@
-"""Plots the model's phase-noise spectrum at one corner, with each contribution, into
-doc/phase_noise.png (a generated file), from the phase_noise.csv that the model bench leaves
-(make model)."""
+"""Plots the model's phase-noise spectrum at one corner in the default mode (DWA on), with each
+contribution and the DAC's lines left out, into doc/phase_noise.png (a generated file), from the
+phase_noise.csv that the model bench leaves (make model)."""
 
 import argparse
 import csv
@@ -57,7 +57,7 @@ def main():
     axes.set_ylim(-190, -60)
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(f"Model at {args.corner}, COARSE 8, level 32", fontsize=10)
+    axes.set_title(f"Model at {args.corner}, COARSE 8, level 32, DWA on, lines apart", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="upper right", ncol=2)
     figure.tight_layout()

@@ -1,37 +1,73 @@
 #!/usr/bin/env python3
-"""gainslope-dco model: frequency, fine gain and phase noise at 1 MHz from small-signal runs of the
-circuit at the corner being run."""
+"""gainslope-dco model: frequency, fine gain, phase noise at 1 MHz and the largest spur, from
+small-signal runs of the circuit at the corner being run."""
 
 import csv
 import math
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+from scipy.ndimage import median_filter
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+import dac_switching as switching  # noqa: E402
 import dcobench as bench  # noqa: E402
 import dco_ctrl_model as logic  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CLOCK_HZ = 450e6
-SEQUENCE_CLOCKS = 8192
 COARSE = 8
 OFFSET_HZ = 1e6
+SWITCHING_LEVELS = (32,)
 RIPPLE_V = 1e-3
+UNITS = logic.LEVELS
 
-# Words whose folded noise is computed; the worst counts. Small and odd fractions put the MASH's
-# slow patterns near the offset, 24.5 and 40.5 are the whole testbench's words.
-FOLD_WORDS = [32 * 4096 + 9, 32 * 4096 + 1, 32 * 4096 + 1365, 32 * 4096 + 2048, 32 * 4096 + 2731,
-              32 * 4096 + 4087, 32 * 4096 + 4095, 24 * 4096 + 2048, 40 * 4096 + 2048]
+# Every held word repeats within 2^19 clocks (the MASH within 2^13, DWA's pointer within 64 of the
+# MASH's periods), so a record of 2^20 clocks holds whole periods and its lines fall on its bins,
+# 429 Hz apart.
+RECORD_CLOCKS = 1 << 20
+CHECKED_CLOCKS = 1024
+SPUR_BAND_HZ = (1e5, 1e7)
+LINE_RATIO = 10
+LINE_NEIGHBOURS = 32
+MODES = (("on", 1), ("off", 0))
+
+
+def word_of(upper, fraction):
+    return upper * logic.MODULUS + fraction
+
+
+# A fraction of d/4096 or 1 - d/4096 carries every 4096/d clocks, and 1/2 + d/4096 beats at the same
+# rate; d = 1, 3, 9 and 45 put those patterns at 110 kHz, 330 kHz, 0.989 MHz and 4.94 MHz.
+WORDS = [
+    # the first model's nine: slow carries near 0 and 1, thirds, a half, the whole testbench's words
+    word_of(32, 9), word_of(32, 1), word_of(32, 1365), word_of(32, 2048), word_of(32, 2731),
+    word_of(32, 4087), word_of(32, 4095), word_of(24, 2048), word_of(40, 2048),
+    # the same carries one code lower; 31 + 4095/4096 and 32 + 1/4096 hold DWA's count on its kink
+    word_of(31, 1), word_of(31, 9), word_of(31, 4087), word_of(31, 4095),
+    # beats about one half, from both codes
+    word_of(32, 2049), word_of(32, 2057), word_of(32, 2039),
+    word_of(31, 2049), word_of(31, 2057), word_of(31, 2039),
+    # carries across the rest of the judged band
+    word_of(32, 3), word_of(32, 45),
+]
 
 # VGB grid of the tank's AC runs, wide enough for the gates' swing about every level's VGB
 VGB_GRID = np.round(np.arange(0.15, 1.3001, 0.05), 3)
 TANK_FREQUENCIES = (1.6e9, 2.1e9, 11)
+
+# The level sweep ramps one unit's line at a time, a whole level a point. Each unit's driver is a
+# latch, and with sixteenths of a level the sweep stalled where each latch flips (8.4 min at tt),
+# where whole levels take about 30 s.
+LEVEL_STEP = 1.0
+# The sweep's VCTRL at levels 31 to 33 must agree this closely with their operating points.
+SWEEP_AGREEMENT_V = 10e-6
 
 
 class ModelError(RuntimeError):
@@ -79,83 +115,273 @@ def spur_dbc(kv, vgb_per_vdd, ripple, offset):
     return 20 * math.log10(abs(kv) * abs(vgb_per_vdd) * ripple / (2 * offset))
 
 
-def level_sequence(word, clocks=SEQUENCE_CLOCKS):
-    """Levels that T carries for `clocks` clocks, from the bit-true logic with its pipeline and
-    the T register, starting where the first level dithered after reset leaves the register."""
+# ---- the DAC's error sequence -----------------------------------------------------------------
+
+THERMOMETER = np.array([logic.thermometer(level) for level in range(UNITS + 1)], dtype=np.uint64)
+
+
+def mash_levels(word, clocks):
+    """Levels of a held word from the MASH's first output after reset, clamped to 0..64. The
+    accumulators' sums before the modulus are n x and the running sum of the first's residues."""
+    fraction = logic.fraction(word)
+    clock = np.arange(1, clocks + 1, dtype=np.int64)
+    first = clock * fraction
+    carry1 = np.diff(first >> logic.FRACTION_BITS, prepend=0)
+    second = np.cumsum(first & (logic.MODULUS - 1))
+    carry2 = np.diff(second >> logic.FRACTION_BITS, prepend=0)
+    dither = carry1 + carry2 - np.concatenate(([0], carry2[:-1]))
+    return np.clip(logic.upper_code(word) + dither, 0, UNITS)
+
+
+def selection_starts(levels, dwa, pointer=0):
+    """First unit of each clock's selection: DWA moves it on by each level, the thermometer code
+    keeps it at unit 0."""
+    if not dwa:
+        return np.zeros(len(levels), dtype=np.int64)
+    return (pointer + np.concatenate(([0], np.cumsum(levels[:-1], dtype=np.int64)))) % UNITS
+
+
+def unit_masks(levels, starts):
+    """T at each clock as 64-bit words: units start to start + level - 1, modulo 64."""
+    code = THERMOMETER[np.asarray(levels)]
+    shift = np.asarray(starts).astype(np.uint64)
+    return (code << shift) | (code >> ((np.uint64(UNITS) - shift) % np.uint64(UNITS)))
+
+
+def changed_counts(masks, previous):
+    """Units that change at each clock, the first clock against `previous`."""
+    masks = np.asarray(masks, dtype=np.uint64)
+    before = np.concatenate((np.array([previous], dtype=np.uint64), masks[:-1]))
+    return np.bitwise_count(masks ^ before).astype(np.int64)
+
+
+def logic_start(word, dwa, clocks=CHECKED_CLOCKS):
+    """T from the bit-true logic for `clocks` clocks from the first dithered level after reset."""
     dut = logic.DcoCtrl()
     for _ in range(logic.LATENCY):
-        dut.clock(0, word)
-    # the MASH's first output from state 0 reaches T on the sixth edge with reset released
+        dut.clock(0, word, dwa=dwa)
     for _ in range(logic.LATENCY - 1):
-        dut.clock(1, word)
-    return np.array([bin(dut.clock(1, word)).count("1") for _ in range(clocks)])
+        dut.clock(1, word, dwa=dwa)
+    codes = [dut.clock(1, word, dwa=dwa) for _ in range(clocks)]
+    if any(code is None for code in codes):
+        raise ModelError(f"the bit-true logic gives no T for word {word} after reset")
+    return codes
 
 
-def folding_error(levels, values):
-    """The sequence's error from the best straight line through the levels it visits: the part of
-    the unit cells' mismatch that the dither folds."""
-    visited = sorted(set(int(level) for level in levels))
-    if len(visited) < 2:
-        raise ModelError("a word must visit two levels at least")
-    try:
-        points = np.array([values[level] for level in visited])
-    except KeyError as error:
-        raise ModelError(f"no operating point for level {error.args[0]}") from error
-    slope, offset = np.polyfit(visited, points, 1)
-    error = {level: values[level] - (offset + slope * level) for level in visited}
-    return np.array([error[int(level)] for level in levels])
+def first_pointer(codes, levels):
+    """DWA's pointer at the first of `codes`, from the first code whose level shows it."""
+    offset = 0
+    for code, level in zip(codes, levels):
+        if 0 < level < UNITS:
+            for start in range(UNITS):
+                if int(unit_masks([level], [start])[0]) == code:
+                    return (start - offset) % UNITS
+            raise ModelError(f"T {code:#x} selects no run of {level} units")
+        offset += int(level)
+    return 0
 
 
-def sequence_psd(sequence, fs=CLOCK_HZ):
-    """One-sided density of a periodic sequence held for a clock each, over its whole length:
-    frequencies and V^2/Hz, DC left out."""
+def record_period(levels, starts):
+    """The shortest power-of-two period that the record repeats with. A record that holds no whole
+    number of periods would smear its lines, so it fails."""
+    clocks = len(levels)
+    period = 1
+    while period < clocks:
+        if (clocks % period == 0 and np.array_equal(levels[period:], levels[:-period])
+                and np.array_equal(starts[period:], starts[:-period])):
+            return period
+        period *= 2
+    raise ModelError(f"a record of {clocks} clocks does not repeat within half its length")
+
+
+@dataclass
+class Record:
+    """One period of a held word's selections, with the units that change at each clock."""
+    word: int
+    dwa: int
+    levels: np.ndarray
+    starts: np.ndarray
+    changes: np.ndarray
+
+
+def dither_record(word, dwa, clocks=RECORD_CLOCKS):
+    """One period of a held word's record from the first dithered T after reset, its first
+    CHECKED_CLOCKS clocks checked against the bit-true logic. The period's first change count is
+    taken against its last clock, as in steady state."""
+    codes = np.array(logic_start(word, dwa, min(CHECKED_CLOCKS, clocks)), dtype=np.uint64)
+    levels = mash_levels(word, clocks)
+    starts = selection_starts(levels, dwa, first_pointer(codes, levels) if dwa else 0)
+    generated = unit_masks(levels[:len(codes)], starts[:len(codes)])
+    if not np.array_equal(generated, codes):
+        clock = int(np.argmax(generated != codes))
+        raise ModelError(f"word {word}, DWA {dwa}: the record differs from the bit-true logic at "
+                         f"clock {clock}")
+    period = record_period(levels, starts)
+    masks = unit_masks(levels[:period], starts[:period])
+    return Record(word, dwa, levels[:period].astype(np.int16), starts[:period].astype(np.int16),
+                  changed_counts(masks, masks[-1]).astype(np.int16))
+
+
+def unit_errors(vctrl):
+    """Each unit's error in volts of VCTRL, from the thermometer code's levels 0 to 64: its own
+    step less the mean step."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    if vctrl.shape != (UNITS + 1,) or not np.all(np.isfinite(vctrl)):
+        raise ModelError(f"unit errors need VCTRL at all {UNITS + 1} levels")
+    return np.diff(vctrl) - (vctrl[-1] - vctrl[0]) / UNITS
+
+
+def record_error(record, errors, per_change):
+    """VCTRL's error at each clock of the record: the selected units' errors, plus per_change
+    volts for every unit that changes."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != (UNITS,):
+        raise ModelError(f"expected {UNITS} unit errors")
+    cumulative = np.concatenate(([0.0], np.cumsum(np.tile(errors, 2))))
+    starts = record.starts.astype(np.int64)
+    return (cumulative[starts + record.levels] - cumulative[starts]
+            + per_change * record.changes.astype(float))
+
+
+@dataclass
+class Spectrum:
+    frequency: np.ndarray    # Hz, the record's own bins, DC left out
+    power: np.ndarray        # in each bin, a line of peak A holding A^2 / 2
+    spacing: float
+
+    def scaled(self, gain):
+        return Spectrum(self.frequency, self.power * np.asarray(gain) ** 2, self.spacing)
+
+
+def record_spectrum(sequence, fs=CLOCK_HZ):
+    """One-sided power in each bin of a sequence that repeats after its length, each value held
+    for a clock."""
     count = len(sequence)
-    spectrum = np.fft.rfft(np.asarray(sequence) - np.mean(sequence))
-    frequencies = np.arange(len(spectrum)) * fs / count
-    density = 2 * np.abs(spectrum) ** 2 / (count * fs)
+    if count < 2:
+        raise ModelError("a record needs two clocks at least")
+    transform = np.fft.rfft(np.asarray(sequence, dtype=float)) / count
+    power = 2 * np.abs(transform) ** 2
     if count % 2 == 0:
-        density[-1] /= 2
-    density *= np.sinc(frequencies / fs) ** 2
-    return frequencies[1:], density[1:]
+        power[-1] /= 2
+    frequency = np.arange(len(transform)) * fs / count
+    power *= np.sinc(frequency / fs) ** 2
+    return Spectrum(frequency[1:], power[1:], fs / count)
 
 
-def band_density(frequencies, density, centre, fraction=1 / 3):
-    """Mean density over a band a fraction of an octave wide about the centre, so that the line
-    spectrum of a periodic sequence reads as a density."""
+def line_mask(spectrum, ratio=LINE_RATIO, neighbours=LINE_NEIGHBOURS):
+    """Bins that stand `ratio` above the mean power that the median of their neighbours implies
+    (median / ln 2, for bins of noise)."""
+    floor = median_filter(spectrum.power, size=2 * neighbours + 1, mode="nearest") / math.log(2)
+    return spectrum.power > ratio * floor
+
+
+def band_density(spectrum, lines, centre, fraction=1 / 3):
+    """Mean density of the bins that are not lines, over a fraction of an octave about the
+    centre. A record with no such bin there holds no power there, so it reads zero."""
     low, high = centre * 2 ** (-fraction / 2), centre * 2 ** (fraction / 2)
-    inside = (frequencies >= low) & (frequencies <= high)
+    keep = (spectrum.frequency >= low) & (spectrum.frequency <= high) & ~lines
+    if not keep.any():
+        return 0.0
+    return float(np.mean(spectrum.power[keep])) / spectrum.spacing
+
+
+def strongest_line(spectrum, band=SPUR_BAND_HZ):
+    """Frequency and power of the bin in the band whose FM sideband is largest (power over f^2);
+    every bin of a repeating record is a line. None where the record has no bin there."""
+    inside = (spectrum.frequency >= band[0]) & (spectrum.frequency <= band[1])
     if not inside.any():
-        raise ModelError(f"no line between {low:.0f} and {high:.0f} Hz")
-    return float(np.mean(density[inside]))
+        return None
+    sideband = np.where(inside, spectrum.power / spectrum.frequency ** 2, -1.0)
+    index = int(np.argmax(sideband))
+    return float(spectrum.frequency[index]), float(spectrum.power[index])
 
 
-def smoothed(frequencies, density, centres):
-    """band_density at each centre, zero where the sequence has no line within the band."""
-    result = []
-    for centre in centres:
-        try:
-            result.append(band_density(frequencies, density, centre))
-        except ModelError:
-            result.append(0.0)
-    return np.array(result)
+def line_dbc(kv, frequency, power):
+    """Each sideband of a line of `power` (peak^2 / 2) on VGB."""
+    return spur_dbc(kv, math.sqrt(2 * power), 1.0, frequency)
 
 
-def worst_fold(words, values, filter_gain, offset=OFFSET_HZ):
-    """The folded noise on VCTRL at the offset for each word, and the worst word."""
-    densities = {}
-    for word in words:
-        frequencies, density = sequence_psd(folding_error(level_sequence(word), values))
-        densities[word] = band_density(frequencies, density * filter_gain(frequencies) ** 2, offset)
-    worst = max(densities, key=lambda word: (densities[word], -word))
-    return worst, densities
+@dataclass
+class Judged:
+    word: int
+    density: float           # V^2/Hz on VGB at the offset, lines left out
+    spur: tuple              # (frequency, power on VGB), or None
+    spectrum: Spectrum
+    lines: np.ndarray
+
+
+def judge(record, errors, per_change, gain):
+    """One record's non-line density at the offset and its strongest line, on VGB."""
+    spectrum = record_spectrum(record_error(record, errors, per_change))
+    spectrum = spectrum.scaled(gain(spectrum.frequency))
+    lines = line_mask(spectrum)
+    return Judged(record.word, band_density(spectrum, lines, OFFSET_HZ), strongest_line(spectrum),
+                  spectrum, lines)
+
+
+def worst_density(judged):
+    """The record of the largest density, the lower word on a tie."""
+    if not judged:
+        raise ModelError("no records")
+    return max(judged, key=lambda item: (item.density, -item.word))
+
+
+def worst_spur(judged):
+    """The record of the largest sideband in the band, the lower word on a tie."""
+    lined = [item for item in judged if item.spur is not None]
+    if not lined:
+        low, high = SPUR_BAND_HZ
+        raise ModelError(f"no record has a line between {low:.0f} and {high:.0f} Hz")
+    return max(lined, key=lambda item: (item.spur[1] / item.spur[0] ** 2, -item.word))
 
 
 # ---- runs at the corner ---------------------------------------------------------------------
 
-def level_points(corner, levels):
-    """VCTRL and VBV at each DAC level, from operating points of this run's own sample."""
-    points = bench.control_points(corner, [(level, corner.vdd) for level in levels])
-    return {point.level: point for point in points}
+def level_sweep(corner):
+    """VCTRL at every level 0 to 64 of the thermometer code, from one DC sweep of this run's own
+    sample. As vlev rises each unit's line ramps on in turn, so every point starts from its
+    neighbour's solution and only the first needs gmin stepping. The VBV reference stays out,
+    because at ss_cold its HBTs pushed most points into gmin stepping, and VCTRL does not see it."""
+    folder = corner.folder
+    tnodes = " ".join(f"t{i}" for i in range(UNITS))
+    lines = [f"bt{i} t{i} 0 v = {corner.vdd} * min(max(v(lev) - {i}, 0), 1)" for i in range(UNITS)]
+    lines += ["vlev lev 0 0",
+              f"vsup vdd 0 {corner.vdd}",
+              "iref vdd iref 10u",
+              "xbias vdd 0 iref vbp vbpc vbf vbt vbb vbg vref dco_bias",
+              f"xdac vdd 0 vbp vbpc {tnodes} dacout dump dac_array",
+              "xload vdd 0 vbp vbpc dacout dump dac_load",
+              "xfilter vdd 0 vbf dacout vctrl biquad",
+              "xwires 0 vbp vbpc vbf vbt vbb vbg vref 0 dacout dump vctrl 0 0 gainslope_wires",
+              # plain Newton never converges on the first point, as in control_points
+              ".options noopiter",
+              ".control",
+              f"dc vlev 0 {UNITS} {LEVEL_STEP}",
+              f"wrdata {folder / 'levels.txt'} v(vctrl)",
+              ".endc"]
+    text = bench.run_deck(corner, "levels", "\n".join(lines))
+    if "Transient op" in text:
+        raise ModelError("the level sweep's first point fell back to a transient operating point")
+    return read_levels(folder / "levels.txt")
+
+
+def read_levels(path):
+    """VCTRL at the integer levels of the sweep's wrdata file."""
+    data = np.loadtxt(path, ndmin=2)
+    points = round(UNITS / LEVEL_STEP) + 1
+    if data.shape != (points, 2):
+        raise ModelError(f"{path}: expected {points} points of VCTRL")
+    if np.max(np.abs(data[:, 0] - np.arange(points) * LEVEL_STEP)) > 1e-6:
+        raise ModelError(f"{path}: the sweep's levels are not 0 to {UNITS} in steps of {LEVEL_STEP}")
+    return data[::round(1 / LEVEL_STEP), 1]
+
+
+def check_sweep(vctrl, points):
+    """The sweep must land where the operating points do, or it converged elsewhere."""
+    for level, point in points.items():
+        if abs(vctrl[level] - point.vctrl) > SWEEP_AGREEMENT_V:
+            raise ModelError(f"level {level}: the sweep reads {vctrl[level] * 1e3:.4f} mV and its "
+                             f"operating point {point.vctrl * 1e3:.4f} mV")
 
 
 def coarse_lines(coarse, vdd):
@@ -212,24 +438,14 @@ def tank_runs(corner, vctrl, vbv):
     coil alone, the same core with its tail off for the loss, .noise of both, and .noise of one
     gate's VGB with VCTRL and VBV from sources."""
     folder = corner.folder
-    common = f"""{coarse_lines(COARSE, corner.vdd)}
-vsup vdd 0 {corner.vdd}
-iref 0 iref 10u
-xbias vdd 0 iref vbp vbpc vbf vbt vbb vbg vref dco_bias
-vctrlsrc vctrl 0 {vctrl}
-xcoil tp tn ct coil
-xbuffer vdd 0 vbb vbg tp tn outp outn cml_buf
-xwires 0 vbp vbpc vbf vbt vbb vbg vref vbv 0 0 vctrl outp outn gainslope_wires
-cloadp outp 0 50f
-cloadn outn 0 50f
-iport tn tp dc 0 ac 1
-ict 0 ct dc 0 ac 0"""
+    point = bench.Point(32, corner.vdd, vctrl, vbv)
+    control = f"vctrlsrc vctrl 0 {vctrl}"
+    ports = "iport tn tp dc 0 ac 1\nict 0 ct dc 0 ac 0"
     start, stop, count = TANK_FREQUENCIES
     sweep = f"lin {count} {start} {stop}"
 
     # tail on, over the grid
-    lines = [f".param vgate={vbv}", common, "vvbvsrc vbv 0 {vgate}",
-             "xcore vdd 0 vbt vbv vctrl vref c0 c1 c2 c3 tp tn ct dco_core",
+    lines = [f".param vgate={vbv}", bench.core_circuit(point, COARSE, control, vbv="{vgate}"), ports,
              "xcoil2 cp cn 0 coil", "icoil cn cp dc 0 ac 1", ".control"]
     for index, vgb in enumerate(VGB_GRID):
         lines += [f"alterparam vgate={vctrl + vgb:.6f}", "reset", f"ac {sweep}",
@@ -247,8 +463,7 @@ ict 0 ct dc 0 ac 0"""
     bench.run_deck(corner, "tank", "\n".join(lines))
 
     # tail off
-    lines = [common, f"vvbvsrc vbv 0 {vbv}",
-             "xcore vdd 0 vdd vbv vctrl vref c0 c1 c2 c3 tp tn ct dco_core", ".control",
+    lines = [bench.core_circuit(point, COARSE, control, tail="vdd"), ports, ".control",
              f"ac {sweep}", "let port = v(tp) - v(tn)",
              f"wrdata {folder / 'tank_off.txt'} port",
              "noise v(tp,tn) iport " + sweep, "setplot previous",
@@ -437,33 +652,36 @@ def tank_noise(tank, f0, capacitance, amplitude, temperature):
                      tail_share / (4 * kt * conductance), noise_factor, temperature)
 
 
-def control_parts(control, tank, points, step):
-    """One-sided VGB noise densities over the .noise sweep, by source. VCTRL reaches VGB through
-    Cc / (Cc + Cv) above the gates' pole, VBV through the pole, and each gate resistor moves one
-    varactor, half the frequency of both."""
+def control_parts(control, tank, step):
+    """One-sided VGB noise densities over the .noise sweep, by source, the DAC's error sequence
+    apart. VCTRL reaches VGB through Cc / (Cc + Cv) above the gates' pole, VBV through the pole,
+    and each gate resistor moves one varactor, half the frequency of both."""
     frequency = control.frequency
     coupling = np.abs(control.vctrl_to_vgb) ** 2
-    values = {level: point.vctrl for level, point in points.items()}
-    worst_word, folds = worst_fold(FOLD_WORDS, values, control.filter_at)
-    fold_frequencies, fold_density = sequence_psd(folding_error(level_sequence(worst_word), values))
-    fold = smoothed(fold_frequencies, fold_density * control.filter_at(fold_frequencies) ** 2, frequency)
-    parts = {
+    return {
         "filter and DAC": coupling * control.vctrl_noise,
         "quantization": coupling * quantization_psd(frequency) * step ** 2 * control.filter_at(frequency) ** 2,
-        "mismatch folding": coupling * fold,
         "VBV": np.abs(1 / (1 + 1j * frequency / gate_pole(control))) ** 2 * control.vbv_noise,
         "gate resistors": np.interp(frequency, tank.gate_frequency, tank.gate_noise) / 2,
     }
-    at_offset = {name: float(np.interp(OFFSET_HZ, frequency, density)) for name, density in parts.items()}
-    # the folded lines as a density over a third of an octave about the offset
-    at_offset["mismatch folding"] = float(np.interp(OFFSET_HZ, frequency, coupling)) * folds[worst_word]
-    low, high = OFFSET_HZ * 2 ** (-1 / 6), OFFSET_HZ * 2 ** (1 / 6)
-    inside = (fold_frequencies >= low) & (fold_frequencies <= high)
-    lines = fold_density[inside] * CLOCK_HZ / SEQUENCE_CLOCKS * control.filter_at(fold_frequencies[inside]) ** 2
-    strongest = int(np.argmax(lines))
-    tone = (fold_frequencies[inside][strongest],
-            math.sqrt(2 * lines[strongest] * float(np.interp(OFFSET_HZ, frequency, coupling))))
-    return parts, at_offset, worst_word, tone
+
+
+def vgb_gain(control, frequency):
+    """|VGB| per volt of VCTRL's error at DC: the biquad's transfer, then the gates' coupling."""
+    coupling = np.interp(np.log(frequency), np.log(control.frequency), np.abs(control.vctrl_to_vgb))
+    return control.filter_at(frequency) * coupling
+
+
+def switching_per_change(result):
+    """The signed net charge of one unit's change that the records take: the worst level of the
+    switching run, as a share of one unit's charge per clock."""
+    try:
+        share = float(result["worst"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError("the switching run gave no worst share") from error
+    if not (math.isfinite(share) and abs(share) < 1):
+        raise ModelError(f"the switching run's share {share} is not a fraction of a unit")
+    return share
 
 
 def gate_pole(control):
@@ -510,21 +728,74 @@ def write_spectrum(path, frequency, parts, kv, tank):
             writer.writerow(row)
 
 
+def write_lines(path, judged, kv, band=SPUR_BAND_HZ):
+    """Every line in the band of every record, and each record's strongest bin there."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["offset_hz", "dbc", "word", "mode"])
+        for mode, items in judged.items():
+            for item in items:
+                spectrum = item.spectrum
+                inside = (spectrum.frequency >= band[0]) & (spectrum.frequency <= band[1])
+                chosen = inside & item.lines
+                if item.spur is not None:
+                    chosen |= spectrum.frequency == item.spur[0]
+                for frequency, power in zip(spectrum.frequency[chosen], spectrum.power[chosen]):
+                    if power > 0:
+                        writer.writerow([f"{frequency:.6g}", f"{line_dbc(kv, frequency, power):.2f}",
+                                         item.word, f"dwa_{mode}"])
+
+
+def word_name(value):
+    return f"{value} ({logic.upper_code(value)} + {logic.fraction(value)}/4096)"
+
+
 def measure(corner):
     temperature = 273.15 + float(bench.os.environ.get("SIGNOFF_TEMP", "27"))
     print("model: a Leeson estimate of the tank and a narrow-band FM estimate of the control node, "
-          "from AC and .noise runs at the operating point; the clocked logic's noise and the pair's "
-          "switching are estimated, not simulated")
+          "from AC and .noise runs at the operating point, and the DAC's error sequence from the "
+          "bit-true logic, the sample's unit errors and the switching run's net charge; the clocked "
+          "logic's noise and the pair's switching are estimated, not simulated")
+    seconds = {}
+    started = time.perf_counter()
+
+    def lap(name):
+        nonlocal started
+        now = time.perf_counter()
+        seconds[name] = now - started
+        started = now
+
+    # records of every word in both modes, which neither corner nor sample changes
+    records = {mode: [dither_record(value, dwa) for value in WORDS] for mode, dwa in MODES}
+    lap("records")
 
     # inputs, each from its own runs at this corner and sample
-    fold_levels = {int(level) for word in FOLD_WORDS for level in level_sequence(word)}
-    points = level_points(corner, sorted(fold_levels | {31, 32, 33}))
+    points = {point.level: point for point in
+              bench.control_points(corner, [(level, corner.vdd) for level in (31, 32, 33)])}
     low, middle, high = points[31], points[32], points[33]
+    vctrl = level_sweep(corner)
+    check_sweep(vctrl, points)
+    errors = unit_errors(vctrl)
+    step = (vctrl[-1] - vctrl[0]) / UNITS
     print(f"model: VCTRL {low.vctrl * 1e3:.2f}, {middle.vctrl * 1e3:.2f} and "
           f"{high.vctrl * 1e3:.2f} mV at levels 31 to 33, VBV {middle.vbv * 1e3:.2f} mV")
+    print(f"model: mean step {step * 1e3:.4f} mV, unit errors {np.std(errors) * 1e6:.2f} uV rms, "
+          f"largest {np.max(np.abs(errors)) * 1e6:.2f} uV")
+    lap("levels")
+    # The words sit at upper codes 24 to 40, most of them at 31 and 32, so the switching run takes
+    # level 32 alone, where DWA changes all 64 units a clock; level 16 would double its time.
+    shares = switching.switching_share(corner, levels=SWITCHING_LEVELS)
+    share = switching_per_change(shares)
+    levels = ", ".join(f"{level} ({value * 100:+.4f}%)" for level, value in shares.get("shares", {}).items())
+    print(f"model: net charge per unit change {share * 100:+.4f}% of a unit's charge per clock, at "
+          f"level {levels}")
+    lap("switching")
     gain_transistor, amplitude, tones = transistor_gain(corner, low, high)
+    lap("core transients")
     tank = tank_runs(corner, middle.vctrl, middle.vbv)
+    lap("tank")
     control = control_runs(corner, middle)
+    lap("control path")
     check_resistors(tank)
 
     # frequency and fine gain
@@ -543,29 +814,59 @@ def measure(corner):
     bench.report("kv_vgb_mhz_v", kv / 1e6)
     bench.report("gain_err_pct", abs(gain_model - gain_transistor) / abs(gain_transistor) * 100)
 
-    # phase noise at the offset
+    # the records on VGB
+    judged = {mode: [judge(record, errors, share * step, lambda f: vgb_gain(control, f))
+                     for record in records[mode]] for mode, _ in MODES}
+    lap("spectra")
+
+    # noise at the offset
     noise = tank_noise(tank, f32, capacitance, amplitude, temperature)
-    parts, at_offset, worst_word, tone = control_parts(control, tank, points, middle_step(points))
+    parts = control_parts(control, tank, middle_step(points))
+    at_offset = {name: float(np.interp(OFFSET_HZ, control.frequency, density))
+                 for name, density in parts.items()}
     tank_dbc = noise.phase_noise(OFFSET_HZ)
-    control_dbc = float(fm_phase_noise_dbc(kv, sum(at_offset.values()), OFFSET_HZ))
     bench.report("tank_q", noise.q)
     bench.report("tank_power_mw", noise.power * 1e3)
     bench.report("pair_gamma", noise.pair_gamma)
     bench.report("noise_factor", noise.noise_factor)
     bench.report("tank_pn_dbc", tank_dbc)
-    bench.report("vctrl_to_vgb", float(np.interp(OFFSET_HZ, control.frequency, np.abs(control.vctrl_to_vgb))))
+    bench.report("vctrl_to_vgb", float(np.interp(OFFSET_HZ, control.frequency,
+                                                 np.abs(control.vctrl_to_vgb))))
     for name, value in at_offset.items():
         print(f"model: VGB noise at 1 MHz from {name}: {math.sqrt(value) * 1e9:.3f} nV/rtHz")
     print(f"model: one gate's VGB noise at 1 MHz from one .noise run of everything: "
           f"{math.sqrt(control.vgb_check) * 1e9:.3f} nV/rtHz")
     check_decomposition(at_offset, control.vgb_check)
-    print(f"model: worst folding at word {worst_word} ({worst_word >> 12} + {worst_word & 4095}/4096), "
-          f"its strongest line near 1 MHz at {tone[0] / 1e6:.4f} MHz with {tone[1] * 1e9:.2f} nV peak on VGB")
-    bench.report("fold_spur_dbc", spur_dbc(kv, tone[1], 1.0, tone[0]))
-    bench.report("control_pn_dbc", control_dbc)
+
+    # each mode's density and largest line
+    for mode, _ in MODES:
+        suffix = "" if mode == "on" else "_dwa_off"
+        dense, lined = worst_density(judged[mode]), worst_spur(judged[mode])
+        control_dbc = float(fm_phase_noise_dbc(kv, sum(at_offset.values()) + dense.density, OFFSET_HZ))
+        total_dbc = 10 * math.log10(10 ** (tank_dbc / 10) + 10 ** (control_dbc / 10))
+        spur = line_dbc(kv, *lined.spur)
+        print(f"model: DWA {mode}: the unit and switching errors leave "
+              f"{math.sqrt(dense.density) * 1e9:.3f} nV/rtHz on VGB at 1 MHz besides their lines, at "
+              f"word {word_name(dense.word)}; the largest line is {spur:.1f} dBc at "
+              f"{lined.spur[0] / 1e6:.4f} MHz, word {word_name(lined.word)}")
+        if mode == "on":
+            bench.report("control_pn_dbc", control_dbc)
+            curve = np.array([band_density(dense.spectrum, dense.lines, offset)
+                              for offset in control.frequency])
+        bench.report(f"spur{suffix}_dbc", spur)
+        bench.report(f"spur{suffix}_offset_mhz", lined.spur[0] / 1e6)
+        bench.report(f"spur{suffix}_upper", logic.upper_code(lined.word))
+        bench.report(f"spur{suffix}_fraction", logic.fraction(lined.word))
+        bench.report(f"pn_1mhz{suffix}_dbc", total_dbc)
     bench.report("spur_1mv_dbc", spur_dbc(kv, supply_transfer(control), RIPPLE_V, OFFSET_HZ))
-    bench.report("pn_1mhz_dbc", 10 * math.log10(10 ** (tank_dbc / 10) + 10 ** (control_dbc / 10)))
-    write_spectrum(corner.folder / "phase_noise.csv", control.frequency, parts, kv, noise)
+
+    named = list(parts.items())
+    named.insert(2, ("unit and switching errors", curve))
+    write_spectrum(corner.folder / "phase_noise.csv", control.frequency, dict(named), kv, noise)
+    write_lines(corner.folder / "lines.csv", judged, kv)
+    lap("reports")
+    print("model: seconds: " + ", ".join(f"{name} {value:.1f}" for name, value in seconds.items())
+          + f", in all {sum(seconds.values()):.1f}")
 
 
 def middle_step(points):

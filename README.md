@@ -7,6 +7,14 @@ level with the lower 12 bits. A gm-C biquad filters the DAC output onto the vara
 node (VCTRL) of an NMOS cross-coupled core with a 4-bit cap_cmim coarse bank, and a CML buffer
 drives the outputs.
 
+The logic selects the DAC's units by data-weighted averaging (DWA, the default, set by a static
+pin): each clock takes the `level` units that follow the last unit used, so every unit is used
+equally and its static error is shaped away from the offsets a PLL passes. About 64 units then
+change each clock, so each unit's driver hands its current from DUMP to OUT and back with
+matched edges (a NOR latch whose switch gates cross low together), and the net charge that a
+change leaves on the output is held to 0.09% of a unit's charge per clock. With DWA off the units
+follow the thermometer code.
+
 Its main figure is supply rejection. Every node from the DAC load to the varactor, and every
 bias of a tank capacitance, is referenced to VSS. VDD reaches VCTRL only through the output
 conductance of cascoded sources, and reaches the tank only through the tail's output
@@ -20,7 +28,8 @@ holds the fine gain without a trim.
 
 ```
 WORD[17:12] ---------------------+
-WORD[11:0] --> mash11 (-1..+2) --+--> level 0..64 --> thermometer --> T[63:0]   (dco_ctrl, 450 MHz)
+WORD[11:0] --> mash11 (-1..+2) --+--> level 0..64 --> selection --> T[63:0]   (dco_ctrl, 450 MHz)
+DWA (static, synchronized) ----------------------------^ (rotated, or thermometer)
 
 T[63:0] --> dac_unit x64 --> dac_load (rppd) --> biquad --> VCTRL (varactor wells)
                                                              |
@@ -101,18 +110,25 @@ after this run it holds no row.
 ## The model
 
 `model/dco_model.py` is the bench `model`. At each corner and mismatch sample it simulates the
-circuit through signoff's header and netlist: the DAC levels' operating points, two core
-transients at COARSE 8 from levels 31 and 33, AC runs of the extracted core and buffer over VGB
-with the tail on and off, the coil alone, .noise of the tank, CT and one gate, and .noise and AC of
-the control path into the core. The frequency is 1/(2 pi sqrt(L C)), with the tank's C(VGB)
-weighted by sin^2 over a cycle of the gates' swing at the transient's own amplitude
-(`doc/notes/model_swing_weighting.md`). The phase noise adds a Leeson estimate of the tank to the
-control node's noise on VGB: DAC and filter, the MASH's shaped quantization through the biquad,
-the noise folded by the sample's own unit-cell errors, VBV, and the gate resistors. The folding
-runs the bit-true logic through the sample's measured levels over the whole 8192-clock sequence
-of nine words, and takes the worst; its lines are read as a density over a third of an octave
-about 1 MHz. The noise of the clocked logic and the pair's switching are estimates, and the
-bench says so. `make model` runs it at tt and plots `doc/phase_noise.png`.
+circuit through signoff's header and netlist: one DC sweep of the DAC over all 65 levels, which
+gives each unit's own error; the array, load and filter switching in DWA's pattern at level 32,
+which gives the net charge per change (`benches/dac_switching.py`); two core transients at
+COARSE 8 from levels 31 and 33; AC runs of the extracted core and buffer over VGB with the tail
+on and off, the coil alone, .noise of the tank, CT and one gate; and .noise and AC of the control
+path into the core. The frequency is 1/(2 pi sqrt(L C)), with the tank's C(VGB) weighted by
+sin^2 over a cycle of the gates' swing at the transient's own amplitude
+(`doc/notes/model_swing_weighting.md`).
+
+The phase noise is a density at 1 MHz with the lines taken out, and the lines are judged apart.
+For each of its 21 words and both settings of DWA the model runs the bit-true T over 2^20 clocks
+(a resolution of 429 Hz) and adds, at every clock, the sum of the selected units' errors and the
+number of units that change times the net charge per change. The record goes onto VGB through the
+biquad's measured transfer and the gates' coupling. Its largest sideband from 100 kHz to 10 MHz
+is `spur_dbc` (DWA on, the default) and `spur_dwa_off_dbc`. The density adds a Leeson estimate
+of the tank to the control node's noise on VGB (DAC and filter, the MASH's shaped quantization,
+VBV, the gate resistors) and what is left of the record near 1 MHz once its lines are out. The
+noise of the clocked logic and the pair's switching are estimates, and the bench says so.
+`make model` runs it at tt and plots `doc/phase_noise.png`.
 
 | Model, no mismatch | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
