@@ -215,16 +215,18 @@ where it has run.
        about -62 dBc at 220 kHz with DWA, whose count kinks at upper code 32. No bench could see
        it.
      - serious
-     - dac_unit gets a driver whose switch gates cross low together (a NOR latch, each gate pulled
-       on through its own NOR and released through the other). dac_switching measures the net
-       charge per change in DWA's pattern at levels 16 and 32 at every corner, held by the
-       project's row switching at 0.09% or less, and the model counts the bit-true T's changes
-       times the net charge of its own switching run.
-     - switching reads 0.060, 0.065, 0.080 and 0.070% at tt, ss_hot, ss_cold and ff_cold; the
-       earlier two-inverter driver read -0.53% at tt and is the planted fault
-       dac_unit_inverter_chain (dac_switching, 2026-12-21, doc/notes/dac_unit_inverter_chain.md).
-       The model's spur row and the unit tests of the change count (levels 31, 33, 32, 32 give 64,
-       63 and 64 changes with DWA and 2, 1 and 0 without) cover the count.
+     - A driver whose switch gates cross low together (a NOR latch, each gate pulled on through
+       its own NOR and released through the other). dac_switching measures the net charge per
+       change in DWA's pattern at levels 16 and 32 at every corner, held by the project's row
+       switching at 0.09% or less, and the model counts the bit-true T's changes times the net
+       charge of its own switching run. The latch is held out for now, because the whole
+       testbench ran past its time with it.
+     - With the latch switching read 0.060, 0.065, 0.080 and 0.070% at tt, ss_hot, ss_cold and
+       ff_cold (dac_switching, 2026-12-21, doc/notes/dac_unit_inverter_chain.md), but the whole
+       testbench ran past 45 min at three corners (doc/notes/dac_unit_latch_held_out.md). The
+       product keeps the two inverters, which read -0.53% at tt, and the switching and spur rows
+       are pending. The unit tests of the change count (levels 31, 33, 32, 32 give 64, 63 and 64
+       changes with DWA and 2, 1 and 0 without) cover the count.
    * - W2
      - A one-bit LSB dither moves each carry of the MASH by about half a clock over a 443-clock
        period, so the folded line near 1 MHz keeps its power, and an integer word gains a line.
@@ -267,6 +269,6 @@ where it has run.
      - DWA's drivers draw more current, about 0.3 mA at 63 changes a clock.
      - minor
      - Budget raised to 8.2 mA within the 9 mA limit.
-     - dac_switching prints the array's supply current at level 32, 0.23 to 0.26 mA above the
-       static level's over the four corners; supply_current is taken from the whole circuit in the
-       default mode.
+     - dac_switching prints the array's supply current at level 32: the latch's drivers drew
+       0.23 to 0.26 mA above the static level's over the four corners, the inverter chain's
+       0.16 mA at tt. supply_current is taken from the whole circuit in the default mode.

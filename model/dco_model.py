@@ -62,10 +62,9 @@ WORDS = [
 VGB_GRID = np.round(np.arange(0.15, 1.3001, 0.05), 3)
 TANK_FREQUENCIES = (1.6e9, 2.1e9, 11)
 
-# The level sweep ramps one unit's line at a time, a whole level a point. Each unit's driver is a
-# latch, and with sixteenths of a level the sweep stalled where each latch flips (8.4 min at tt),
-# where whole levels take about 30 s.
-LEVEL_STEP = 1.0
+# The level sweep ramps one unit's line at a time. At ss_cold steps of an eighth of a level fell
+# back to gmin stepping at 43 of 513 points, sixteenths only at the first.
+LEVEL_STEP = 0.0625
 # The sweep's VCTRL at levels 31 to 33 must agree this closely with their operating points.
 SWEEP_AGREEMENT_V = 10e-6
 

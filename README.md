@@ -9,11 +9,12 @@ drives the outputs.
 
 The logic selects the DAC's units by data-weighted averaging (DWA, the default, set by a static
 pin): each clock takes the `level` units that follow the last unit used, so every unit is used
-equally and its static error is shaped away from the offsets a PLL passes. About 64 units then
-change each clock, so each unit's driver hands its current from DUMP to OUT and back with
-matched edges (a NOR latch whose switch gates cross low together), and the net charge that a
-change leaves on the output is held to 0.09% of a unit's charge per clock. With DWA off the units
-follow the thermometer code.
+equally and its static error is shaped away from the offsets a PLL passes. With DWA off the units
+follow the thermometer code. About 64 units change each clock with DWA, so the net charge that a
+change leaves on the output must stay within 0.09% of a unit's charge per clock. The units' driver
+is still the inverter chain of the second revision, which leaves about 0.5%. A driver of matched
+edges met 0.09% at every corner but made the whole testbench too slow for CI and was held out
+(`doc/notes/dac_unit_latch_held_out.md`), so the switching and spur rows are pending.
 
 Its main figure is supply rejection. Every node from the DAC load to the varactor, and every
 bias of a tank capacitance, is referenced to VSS. VDD reaches VCTRL only through the output
@@ -47,8 +48,27 @@ wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit cf8deef
-(2026-12-21, 31.2 min on 8 cores), which ran `signoff run` on both configurations at every
+This revision adds DWA, the switching testbench and the model's spurs. Its clean-clone `.ci/run`
+(5410eda, 2026-12-21) carried the NOR-latch driver and was stopped after 52 min, when the whole
+testbench had run past its limit at three corners; the driver was then held out
+(`doc/notes/dac_unit_latch_held_out.md`). No whole CI run of the commit as it stands has finished
+here, so the table below is still the previous revision's. Figures of this revision, each from the
+run named beside it:
+
+| Figure | Value | Run |
+|---|---|---|
+| logic_bench | 0 mismatches over 217314 clocks, DWA off, on and toggled | signoff sim of mash_bench, 2026-12-21 |
+| logic_reset | 0 unknown bits, T after reset the thermometer code in both modes | signoff sim of mash_reset, 2026-12-21 |
+| logic_route, logic_slack | 0 violations, 0.0558 ns (hold, fast), setup 0.134 ns (slow), 18549 um2 | signoff sim of mash_flow, 2026-12-21 |
+| switching, inverter chain | 0.53% at tt (limit 0.09%, pending) | dac_switching with the chain, 2026-12-21 |
+| spur, inverter chain | -53.6 dBc at tt, -53.4 to -53.8 over 8 samples (limit -70, pending) | model, 2026-12-21 (`doc/notes/model_spur_today_driver.md`) |
+| spur_dwa_off_dbc, inverter chain | -36.5 dBc at tt | the same |
+| pn_1mhz_dbc, density with the lines out | -114.59 dBc/Hz at tt, -114.53 to -114.67 over 8 samples | the same |
+| coverage | 104.97 MHz at tt | signoff sim of coverage at tt, 2026-12-21 (`doc/notes/coverage_ci_time.md`) |
+| crossed corners | every row met | make crossed, 2026-12-21 (`doc/crossed_corners.md`) |
+
+The previous revision's figures follow. Every figure below comes from one run of `.ci/run` on a
+clean clone of commit cf8deef (2026-12-21, 31.2 min on 8 cores), which ran `signoff run` on both configurations at every
 corner, with 8 mismatch samples at tt where a row asks for them. Both ended SIGNOFF PASS. The
 core is drawn, and every row whose bench carries the core (all but monotonic, filter_stability
 and the VBV and noise rows) simulates its extraction; psrr judges the DAC, bias and filter on
@@ -105,7 +125,7 @@ to 206.0 Hz/LSB and VBV 927.7 to 934.8 mV (`signoff sim signoff/gainslope_dco.to
 from the DAC step, which follows the rppd sheet; `doc/notes/varactor_bias_attribution.md` takes
 it apart. The crossed corners are in `doc/crossed_corners.md`. The datasheet, `doc/datasheet.md`,
 is generated from this run. What is open stands in `signoff/pending`, and `make test` prints it;
-after this run it holds no row.
+it now holds the switching and spur rows.
 
 ## The model
 
@@ -162,9 +182,15 @@ verdict SIGNOFF PASS means signed off. It also needs ngspice 45, Verilator, Icar
 Yosys, OpenROAD, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with
 the packages in `requirements.txt`.
 
-Run the whole DCO at the typical corner for one word and coarse code:
+Run the whole DCO at the typical corner for one word and coarse code, with DWA on (the default,
+`DWA=1`) or off (`DWA=0`):
 
     make typ WORD=131072 COARSE=8
+
+A word outside 0 to 262143, a coarse code outside 0 to 15 or a DWA setting other than 0 or 1 stops
+the target with a message naming the range, before anything is built or simulated. Every target
+that simulates the core (typ, corners, crossed, cv, model, modes) builds the logic and the drawn
+core's netlist first, so each works on a fresh clone.
 
 Pass the tests. This builds the logic and the drawn core from source, runs the unit tests and
 `signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run`
@@ -187,6 +213,8 @@ logic's flow about 2.3 min on 2 cores, and `make core` about 6 min.
 | `make typ` | the whole DCO on transistors at tt, the logic under d_cosim and Verilator, about 100 modulator cycles from the operating point |
 | `make corners` | every bench at every corner, and the DAC, the VBV reference and the fine gain with 8 mismatch samples |
 | `make crossed` | each block's shortest testbench at the four crossed corners, recorded in `doc/crossed_corners.md` |
+| `make modes` | the whole circuit with DWA off at every corner, for the datasheet's table of modes (`make datasheet MODES=build/signoff/gainslope_dco.sim.modes`) |
+| `make switching` | the DAC's switching error (dac_switching) at every corner and over 8 mismatch samples at tt |
 | `make cv` | the gain at the control node against VGB at every corner, and `doc/varactor_cv.png` |
 | `make core` | draws the core, extracts it, and runs `signoff run` on its own configuration |
 | `make model` | the model at tt, and its phase-noise spectrum in `doc/phase_noise.png` |

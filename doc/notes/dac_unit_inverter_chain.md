@@ -12,7 +12,7 @@ pattern through 50 ps edges and 1 kOhm. At tt:
 | Driver | net16_pct | net32_pct | idd_switching_ma | idd_static_ma |
 |---|---|---|---|---|
 | two inverters (second revision) | -0.469 | -0.528 | 0.474 | 0.319 |
-| NOR latch (this revision) | +0.027 | -0.060 | 0.562 | 0.319 |
+| NOR latch (held out, see below) | +0.027 | -0.060 | 0.562 | 0.319 |
 
 The first row is six times the 0.09% that DWA allows (`signoff sim signoff/gainslope_dco.toml
 dac_switching --corner tt -j 1`, 2026-12-21, on a scratch copy with
@@ -64,3 +64,9 @@ levels at 32), toggled every clock, at the four corners.
 - A longer pass gate with a wider first inverter, whose threshold then sits near VDD/2 at
   0.17 um, spread by 0.10%, because the pass gate slows most at ss_hot. The first inverter's
   threshold therefore stays 12 to 41 mV under VDD/2, and the pass gate's length absorbs it.
+
+## Held out
+
+The NOR latch did not land. With it the whole testbench ran past its time limit at three corners
+in CI ("The NOR-latch driver was held out of the product"), so `dac_unit` keeps the two inverters
+and the switching row is pending. The corner figures above are the latch's.

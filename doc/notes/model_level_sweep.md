@@ -57,12 +57,10 @@ DWA on while the switching error is negligible.
 
 ## Whole levels once the driver became a latch
 
-The DAC unit's new driver is a NOR latch. With it, the sweep in sixteenths of a level took 8.4 min
-at tt (`signoff sim signoff/gainslope_dco.toml model --corner tt --samples 0 -j 1`, 2026-12-21,
-run folder build/lead/model_tt), because every point at which a latch flips falls back to gmin
-stepping. In whole levels, where each point flips one latch completely, a scratch copy of the
-same deck took 29 s at tt and 57 s at ff_cold. The two sweeps at tt agree within 3.4 uV at every
-level and 3.1 uV in every step. The scratch deck ran while the driver's transmission gate was
-still being sized, so part of that difference may be the driver's and not the sweep's. The model
-now sweeps in whole levels, and still checks the sweep against the operating points of levels
-31 to 33.
+With the NOR-latch driver in every unit, the sweep in sixteenths of a level took 8.4 min at tt
+(`signoff sim signoff/gainslope_dco.toml model --corner tt --samples 0 -j 1`, 2026-12-21, run
+folder build/lead/model_tt), because every point at which a latch flips falls back to gmin
+stepping. In whole levels a scratch copy of the same deck took 29 s at tt and 57 s at ff_cold, and
+at ss_cold it still fell back at 52 of its 65 points (6.4 min). The latch was held out of the
+product ("The NOR-latch driver was held out of the product"), so the model keeps its sweep in
+sixteenths of a level with the inverter-chain driver.
