@@ -18,10 +18,10 @@ At ss_cold that sweep ran past ngspice's 10 minutes and failed the run
 -j 2`, 2026-12-21). Run by hand, it fell back to gmin stepping at 43 of its 513 points even with
 the VBV reference taken out (118 s), and `itl2=300` made it slower (252 s, 39 points). Steps of a
 sixteenth need gmin stepping at the first point only: 35 s without the reference and 56 s with it
-(3 points), where the HBTs also print a NaN from their self-heating. The sweep now runs in
-sixteenths without the reference, which VCTRL does not see. Levels 31 to 33 still come from
-operating points with the reference, as fine_gain reads them, for VBV and for the core
-transients, and the model fails if the sweep misses any of them by more than 10 uV.
+(3 points), where the HBTs also print a NaN from their self-heating. The sweep runs in
+sixteenths. Levels 31 to 33 still come from operating points, as fine_gain reads them, for VBV
+and for the core transients, and the model fails if the sweep misses any of them by more than
+10 uV. The reference stays in the sweep (see "Mismatch is drawn in the order of the netlist").
 
 | Level | op (mV) | sweep (mV) |
 |---|---|---|
@@ -64,3 +64,16 @@ stepping. In whole levels a scratch copy of the same deck took 29 s at tt and 57
 at ss_cold it still fell back at 52 of its 65 points (6.4 min). The latch was held out of the
 product ("The NOR-latch driver was held out of the product"), so the model keeps its sweep in
 sixteenths of a level with the inverter-chain driver.
+
+## Mismatch is drawn in the order of the netlist
+
+A sample's mismatch is drawn device by device in the order of the netlist, so a deck that leaves
+a block out, or moves one, gives every later device another draw. The sweep without the VBV
+reference read VCTRL at level 31 of tt sample 1 at 200.568 mV, where the operating points of
+`control_points`, which carry the reference ahead of the DAC, read 200.885 mV. The model's check
+against the operating points would have failed every mismatch sample. With the reference back in
+its place the sweep reads 200.885 mV, within 0.11 uV, and falls back to gmin stepping at 2 points.
+These are scratch decks on the header and netlist of tt sample 1 of `signoff sim
+signoff/gainslope_dco.toml model --corner tt --samples 8 -j 2` (2026-12-21), with the netlist's
+DAC unit replaced by the inverter-chain driver now in the design, and `control_points` on the same
+files.
