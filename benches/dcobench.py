@@ -244,19 +244,25 @@ class Point:
     integrator: float = None
 
 
+def control_blocks():
+    """The bias, VBV reference, DAC, load, filter and wire loads of the control path, in one order
+    for every deck, because a mismatch sample draws its devices in the order of the netlist."""
+    tnodes = " ".join(f"t{i}" for i in range(LEVELS))
+    return ["iref vdd iref 10u",
+            "xbias vdd 0 iref vbp vbpc vbf vbt vbb vbg vref dco_bias",
+            "xvbv vdd 0 vbv vbv_ref",
+            f"xdac vdd 0 vbp vbpc {tnodes} dacout dump dac_array",
+            "xload vdd 0 vbp vbpc dacout dump dac_load",
+            "xfilter vdd 0 vbf dacout vctrl biquad",
+            "xwires 0 vbp vbpc vbf vbt vbb vbg vref vbv dacout dump vctrl 0 0 gainslope_wires"]
+
+
 def control_points(corner, points):
     """VCTRL and VBV at each (level, vdd) from operating points of the bias, VBV reference, DAC,
     load and filter."""
-    tnodes = " ".join(f"t{i}" for i in range(LEVELS))
     lines = [level_sources(points[0][0]),
              "vsup vdd 0 {vdd}",
-             "iref vdd iref 10u",
-             "xbias vdd 0 iref vbp vbpc vbf vbt vbb vbg vref dco_bias",
-             "xvbv vdd 0 vbv vbv_ref",
-             f"xdac vdd 0 vbp vbpc {tnodes} dacout dump dac_array",
-             "xload vdd 0 vbp vbpc dacout dump dac_load",
-             "xfilter vdd 0 vbf dacout vctrl biquad",
-             "xwires 0 vbp vbpc vbf vbt vbb vbg vref vbv dacout dump vctrl 0 0 gainslope_wires",
+             *control_blocks(),
              # Plain Newton never converges here, and at ss_hot its first step can stop on a
              # singular matrix at an rppd's inner node, so every point starts with gmin stepping.
              ".options noopiter",

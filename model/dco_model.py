@@ -341,20 +341,12 @@ def level_sweep(corner):
     sample. As vlev rises each unit's line ramps on in turn, so every point starts from its
     neighbour's solution and only the first needs gmin stepping."""
     folder = corner.folder
-    tnodes = " ".join(f"t{i}" for i in range(UNITS))
     lines = [f"bt{i} t{i} 0 v = {corner.vdd} * min(max(v(lev) - {i}, 0), 1)" for i in range(UNITS)]
-    # The blocks stand as in control_points, the VBV reference among them, because a sample's
-    # mismatch is drawn in the order of the netlist: without the reference every later device
-    # drew anew, and at tt sample 1 VCTRL at level 31 read 317 uV off its operating point.
+    # The reference stays in, though VCTRL does not see it: without it every later device drew
+    # another mismatch, and at tt sample 1 VCTRL at level 31 read 317 uV off its operating point.
     lines += ["vlev lev 0 0",
               f"vsup vdd 0 {corner.vdd}",
-              "iref vdd iref 10u",
-              "xbias vdd 0 iref vbp vbpc vbf vbt vbb vbg vref dco_bias",
-              "xvbv vdd 0 vbv vbv_ref",
-              f"xdac vdd 0 vbp vbpc {tnodes} dacout dump dac_array",
-              "xload vdd 0 vbp vbpc dacout dump dac_load",
-              "xfilter vdd 0 vbf dacout vctrl biquad",
-              "xwires 0 vbp vbpc vbf vbt vbb vbg vref vbv dacout dump vctrl 0 0 gainslope_wires",
+              *bench.control_blocks(),
               # plain Newton never converges on the first point, as in control_points
               ".options noopiter",
               ".control",
