@@ -12,11 +12,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LSB_PER_LEVEL = 4096
 LEVELS = 64
-# VCTRL in core transients: the operating point's voltage through 100 Ohm. The biquad's loop holds
-# VCTRL at that voltage at DC, and at the tank's frequencies its integrating capacitor does, so a
-# stiff source stands for both. A high resistance here lets the start-up's common-mode step pull
-# VCTRL down for microseconds.
+# VCTRL in core transients: the operating point's voltage through 100 Ohm, which stands for the
+# biquad's loop at DC, and the biquad's output capacitor (xcb, 69 pF), which holds VCTRL at the
+# tank's frequencies as in the top. A high resistance here lets the start-up's common-mode step
+# pull VCTRL down for microseconds.
 CONTROL_SOURCE_OHM = 100
+FILTER_OUTPUT_LOAD = "xcfilter vctrl 0 cap_cmim w=30u l=30u m=51"
 
 
 class BenchError(RuntimeError):
@@ -289,6 +290,7 @@ class Tone:
     swing: float
     gate_error: float
     gate_offset: float
+    control_error: float
 
 
 # Trapezoidal steps of 10 ps read about 2 MHz below gear at 1 ps, as gear at 5 ps does, in half
@@ -332,13 +334,18 @@ def coarse_sources(coarse, vdd):
 # eight runs there. The whole testbench, psrr and vbv_ref's own bench keep the reference itself.
 
 
+def control_source(voltage):
+    """VCTRL from a source at `voltage` (a number or an expression), loaded as the filter loads it."""
+    return f"vctrlsrc vset 0 {voltage}\nrctrl vset vctrl {CONTROL_SOURCE_OHM}\n{FILTER_OUTPUT_LOAD}"
+
+
 def core_circuit(point, coarse, control=None, tail="vbt", vbv=None):
     """Bias, core, coil and buffer with its loads, VBV at the reference's operating point, VCTRL
-    from a source unless other lines drive it. `tail` is the net on the tail's gate (vdd turns
-    the tail off), and `vbv` may replace VBV's value with an expression."""
+    from control_source unless other lines drive it. `tail` is the net on the tail's gate (vdd
+    turns the tail off), and `vbv` may replace VBV's value with an expression."""
     bits = " ".join(f"c{bit}" for bit in range(4))
     if control is None:
-        control = f"vctrlsrc vset 0 {point.vctrl}\nrctrl vset vctrl {CONTROL_SOURCE_OHM}"
+        control = control_source(point.vctrl)
     if vbv is None:
         vbv = point.vbv
     return f"""{coarse_sources(coarse, point.vdd)}
@@ -381,14 +388,14 @@ rkick tp tn 100k
 {gate_presets(point, offset)}
 .options method=trap{KLU}
 .control
-save tp tn outp outn xcore.gp xcore.gn vbv
+save tp tn outp outn xcore.gp xcore.gn vbv vctrl
 tran {STEP_PS}p {stop_ns}n {stop_ns - window_ns}n {STEP_PS}p
 let diff = v(tp) - v(tn)
 let out = v(outp) - v(outn)
-wrdata {wave} diff out v(xcore.gp) v(xcore.gn) v(vbv)
+wrdata {wave} diff out v(xcore.gp) v(xcore.gn) v(vbv) v(vctrl)
 .endc"""
     run_deck(corner, name, body, minutes=CORE_MINUTES)
-    time, diff, out, gate_p, gate_n, vbv = read_waves(wave, 5)
+    time, diff, out, gate_p, gate_n, vbv, vctrl = read_waves(wave, 6)
     change, amplitude = envelope_change(time, diff)
     _, swings = cycle_amplitudes(time, out)
     # whole cycles only, because each gate carries most of the tank's swing
@@ -397,7 +404,7 @@ wrdata {wave} diff out v(xcore.gp) v(xcore.gn) v(vbv)
     reference = time_mean(time, vbv, first, last)
     errors = [time_mean(time, gate, first, last) - reference for gate in (gate_p, gate_n)]
     return Tone(frequency(time, diff, time[0], time[-1]), amplitude, change, swings[-1],
-                max(errors, key=abs), offset)
+                max(errors, key=abs), offset, time_mean(time, vctrl, first, last) - point.vctrl)
 
 
 def core_transient(corner, name, point, coarse, state=None, target=GATE_TARGET):
@@ -414,8 +421,9 @@ def core_transient(corner, name, point, coarse, state=None, target=GATE_TARGET):
     for _ in range(CORE_RUNS):
         tone = core_transient_once(corner, name, point, coarse, stop_ns, offset)
         print(f"{name}: {stop_ns} ns, gates preset {offset * 1e3:+.2f} mV, their mean "
-              f"{tone.gate_error * 1e3:+.2f} mV from VBV, envelope {tone.settle * 100:.2f}% "
-              f"over 10 ns, {tone.frequency / 1e9:.5f} GHz", file=sys.stderr)
+              f"{tone.gate_error * 1e3:+.2f} mV from VBV, VCTRL's mean {tone.control_error * 1e3:+.3f} mV "
+              f"from its source, envelope {tone.settle * 100:.2f}% over 10 ns, "
+              f"{tone.frequency / 1e9:.5f} GHz", file=sys.stderr)
         if previous is not None and previous.gate_offset != offset:
             slope = (tone.gate_error - previous.gate_error) / (offset - previous.gate_offset)
             if 0.2 < slope < 5:

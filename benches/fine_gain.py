@@ -22,6 +22,8 @@ def measure(corner):
     bench.report("amp_mv", centre.amplitude * 1e3)
     bench.report("gate_error_mv", max((tone.gate_error for tone in (centre, tone_low, tone_high)),
                                       key=abs) * 1e3)
+    bench.report("vctrl_error_mv", max((tone.control_error for tone in (centre, tone_low, tone_high)),
+                                       key=abs) * 1e3)
 
 
 bench.main(measure)

@@ -18,8 +18,7 @@ COIL_OHM = 0.4712
 def small_signal(corner, point, coarse):
     """Differential capacitance of the core at 1.8 GHz at each VGB: the admittance between TP and
     TN less the coil's own."""
-    circuit = bench.core_circuit(point, coarse, control="vctrlsrc vset 0 {vset}\n"
-                                 f"rctrl vset vctrl {bench.CONTROL_SOURCE_OHM}")
+    circuit = bench.core_circuit(point, coarse, control=bench.control_source("{vset}"))
     # the source drives 1 mA out of TP and into TN
     lines = [circuit, ".param vset=0.2", "iac tp tn dc 0 ac 1m", ".control"]
     for index, vgb in enumerate(VGB):

@@ -20,6 +20,7 @@ def measure(corner):
     bench.report("amp_change_mv_v", (tone_high.amplitude - tone_low.amplitude) / (2 * DELTA) * 1e3)
     bench.report("coarse_code", code)
     bench.report("gate_error_mv", max((tone_low.gate_error, tone_high.gate_error), key=abs) * 1e3)
+    bench.report("vctrl_error_mv", max((tone_low.control_error, tone_high.control_error), key=abs) * 1e3)
 
 
 bench.main(measure)

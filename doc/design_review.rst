@@ -9,9 +9,9 @@ The second revision, with the varactor gates AC-coupled and biased from a regula
 worked through the same way and added V1 to V6. The third revision, with data-weighted averaging
 of the DAC units, a unit driver of matched edges and the phase noise read as a density with the
 spurs judged apart, was worked through by hand and with a bit-true 1-1 MASH in numpy over eight
-unit-error draws, and added W1 to W7. Rows C1 and C2 are changes that came out of the
-first circuits. The last column names the test or run that covers the finding, and its result
-where it has run.
+unit-error draws, and added W1 to W7. Rows C1 to C3 are changes that came out of the circuits
+and their testbenches. The last column names the test or run that covers the finding, and its
+result where it has run.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +208,12 @@ where it has run.
      - tests/logic checks the harness against the bit-true model, and the whole testbench
        reads 200.5 Hz/LSB at tt against 205.8 from fine_gain, 2.6% apart (CI run of aabcac6,
        2026-12-20).
+   * - C3
+     - Core transients held VCTRL through 100 Ohm without the biquad's 69 pF output capacitor.
+       Pushing at tt read 0.19 MHz/V (CI of cf8deef), and 1.65 with it (signoff sim, 2026-12-21).
+     - minor
+     - They carry it.
+     - tests/test_dcobench.py
    * - W1
      - The units' switching error follows the number of units that change each clock, which
        rectifies the MASH's output. With DUMP's gate one inverter behind OUT's, 10 ps of net edge

@@ -225,3 +225,53 @@ def test_read_values_takes_printed_lines_with_all_digits():
         bench.read_values("vctrl0 = 0.2\nkey: vctrl0 0.2\n", ["vctrl0"])
     with pytest.raises(bench.BenchError):
         bench.read_values("vctrl0 = 2.0e-O1\n", ["vctrl0"])
+
+
+# VCTRL's load in the core transients against the top's
+
+DESIGN = Path(__file__).resolve().parent.parent / "design"
+
+
+def two_terminal_elements(lines, first, second):
+    """(model, parameters) of each instance between two nodes, in either order."""
+    pair = {first.lower(), second.lower()}
+    found = []
+    for line in lines:
+        fields = line.split("$")[0].split()
+        if len(fields) < 4 or not fields[0].lower().startswith(("x", "c")):
+            continue
+        if {fields[1].lower(), fields[2].lower()} == pair and "=" not in fields[3]:
+            found.append((fields[3].lower(), tuple(sorted(field.lower() for field in fields[4:]))))
+    return found
+
+
+def subcircuit_lines(path, name):
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return lines
+        elif inside:
+            lines.append(line)
+    raise AssertionError(f"{path} has no subcircuit {name}")
+
+
+def test_the_filter_has_an_output_capacitor_to_compare():
+    loads = two_terminal_elements(subcircuit_lines(DESIGN / "biquad.spice", "biquad"), "VOUT", "VSS")
+    assert ("cap_cmim", ("l=30u", "m=51", "w=30u")) in loads
+
+
+def test_core_transients_load_vctrl_as_the_top_does():
+    # In the top, VCTRL is the biquad's output and carries its output capacitor.
+    loads = two_terminal_elements(subcircuit_lines(DESIGN / "biquad.spice", "biquad"), "VOUT", "VSS")
+    deck = bench.core_circuit(bench.Point(32, 1.2, 0.2044, 0.9306), 8).splitlines()
+    on_vctrl = two_terminal_elements(deck, "vctrl", "0")
+    assert loads and all(load in on_vctrl for load in loads)
+
+
+def test_the_swept_control_source_carries_the_same_load():
+    loads = two_terminal_elements(subcircuit_lines(DESIGN / "biquad.spice", "biquad"), "VOUT", "VSS")
+    on_vctrl = two_terminal_elements(bench.control_source("{vset}").splitlines(), "vctrl", "0")
+    assert loads and all(load in on_vctrl for load in loads)

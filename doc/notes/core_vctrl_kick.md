@@ -7,7 +7,9 @@ and it had only come back to 0.24 V at 60 ns (scratch core transient, tt, COARSE
 that, so the 0.2% envelope test does not catch it, and the frequency read 7 MHz low and was still
 moving.
 
-The frequency benches hold VCTRL through 100 Ohm instead. No DC current flows into the
-varactors, so the steady state is the same, and VCTRL is back within 0.3 mV by 20 ns. With
-1 kOhm it was still 1.5 mV low at 35 ns. The startup and buffer benches keep 20 kOhm, because
-there the start-up itself is the subject and the frequency is only reported.
+The core transients now hold VCTRL through 100 Ohm, with the biquad's 69 pF output capacitor
+on the node as in the top. No DC current flows into the varactors, so the steady
+state is the same. The two recover the drop with a time constant of about 8 ns, and VCTRL's mean
+over the 20 ns window of a 35 ns run lies 0.4 to 0.6 mV below its source (signoff sim of pushing
+at tt and of fine_gain at ff_cold, 2026-12-21). Each core transient prints that mean. With 1 kOhm
+and no capacitor VCTRL was still 1.5 mV low at 35 ns.
