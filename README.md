@@ -12,7 +12,7 @@ pin): each clock takes the `level` units that follow the last unit used, so ever
 equally and its static error is shaped away from the offsets a PLL passes. With DWA off the units
 follow the thermometer code. About 64 units change each clock with DWA, so the net charge that a
 change leaves on the output must stay within 0.09% of a unit's charge per clock. The units' driver
-is still the inverter chain of the second revision, which leaves about 0.5%. A driver of matched
+is still the inverter chain of the second revision, which leaves 0.44 to 0.75%. A driver of matched
 edges met 0.09% at every corner but made the whole testbench too slow for CI and was held out
 (`doc/notes/dac_unit_latch_held_out.md`), so the switching and spur rows are pending.
 
@@ -48,67 +48,54 @@ wire loads.
 
 ## Results
 
-This revision adds DWA, the switching testbench and the model's spurs. Its clean-clone `.ci/run`
-(5410eda, 2026-12-21) carried the NOR-latch driver and was stopped after 52 min, when the whole
-testbench had run past its limit at three corners; the driver was then held out
-(`doc/notes/dac_unit_latch_held_out.md`). No whole CI run of the commit as it stands has finished
-here, so the table below is still the previous revision's. Figures of this revision, each from the
-run named beside it:
-
-| Figure | Value | Run |
-|---|---|---|
-| logic_bench | 0 mismatches over 217314 clocks, DWA off, on and toggled | signoff sim of mash_bench, 2026-12-21 |
-| logic_reset | 0 unknown bits, T after reset the thermometer code in both modes | signoff sim of mash_reset, 2026-12-21 |
-| logic_route, logic_slack | 0 violations, 0.0558 ns (hold, fast), setup 0.134 ns (slow), 18549 um2 | signoff sim of mash_flow, 2026-12-21 |
-| switching, inverter chain | 0.53% at tt (limit 0.09%, pending) | dac_switching with the chain, 2026-12-21 |
-| spur, inverter chain | -53.6 dBc at tt, -53.4 to -53.8 over 8 samples (limit -70, pending) | model, 2026-12-21 (`doc/notes/model_spur_today_driver.md`) |
-| spur_dwa_off_dbc, inverter chain | -36.5 dBc at tt | the same |
-| pn_1mhz_dbc, density with the lines out | -114.59 dBc/Hz at tt, -114.53 to -114.67 over 8 samples | the same |
-| coverage | 104.97 MHz at tt | signoff sim of coverage at tt, 2026-12-21 (`doc/notes/coverage_ci_time.md`) |
-| crossed corners | every row met | make crossed, 2026-12-21 (`doc/crossed_corners.md`) |
-
-The previous revision's figures follow. Every figure below comes from one run of `.ci/run` on a
-clean clone of commit cf8deef (2026-12-21, 31.2 min on 8 cores), which ran `signoff run` on both configurations at every
-corner, with 8 mismatch samples at tt where a row asks for them. Both ended SIGNOFF PASS. The
-core is drawn, and every row whose bench carries the core (all but monotonic, filter_stability
-and the VBV and noise rows) simulates its extraction; psrr judges the DAC, bias and filter on
-their schematics with the extracted core as their load. The core transients take VBV from a
-source at the reference's own operating point; the whole testbench carries the reference itself
-(`doc/notes/core_transient_vbv_source.md`). Worst means the corner nearest the limit; for the
-overshoot rows, whose lower limit of 0 only asks for a measured figure, the largest overshoot.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit faaa595
+(2026-12-21, 17.8 min on 8 cores), which ran `signoff run` on both configurations at every
+corner, with 8 mismatch samples at tt where a row asks for them. The core's configuration ended
+SIGNOFF PASS. The models configuration ended SIGNOFF OPEN, because its switching and spur rows
+are missed and stand in `signoff/pending`, so the design is not signed off. The core is drawn,
+and every row whose bench carries the core (all but monotonic, filter_stability and the VBV and
+noise rows) simulates its extraction; psrr judges the DAC, bias and filter on their schematics
+with the extracted core as their load. The core transients take VBV from a source at the
+reference's own operating point (`doc/notes/core_transient_vbv_source.md`), and VCTRL from a
+source through 100 Ohm with the biquad's 69 pF output capacitor on it, as the top loads it
+(`doc/notes/core_vctrl_kick.md`). The whole testbench carries the reference and the filter
+themselves. Worst means the corner nearest the limit; for the overshoot rows, whose lower limit
+of 0 only asks for a measured figure, the largest overshoot.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| pushing | at most 35 MHz/V | 2.03 MHz/V | ss_cold | met, extracted core |
-| pushing_stretch | at most 15 MHz/V | 2.03 MHz/V | ss_cold | met, extracted core (stretch) |
+| function_typ | 150 to 300 Hz/LSB | 200.3 Hz/LSB | tt | met, extracted core and logic |
+| function_corners | at least 300 mV | 432.6 mV | ff_cold | met, extracted core and logic |
+| vbv_startup | at most 40 us | 21.1 us | ss_hot | met, schematic |
+| vbv_overshoot | 0 to 20% | 0.008% | ss_hot | met, schematic |
+| vbv_core_overshoot | 0 to 20% | 3.4% | ff_cold | met, schematic |
+| pushing | at most 35 MHz/V | 1.65 MHz/V | tt | met, extracted core |
+| pushing_stretch | at most 15 MHz/V | 1.65 MHz/V | tt | met, extracted core (stretch) |
 | psrr | at least 40 dB at 1 MHz | 50.9 dB | ss_cold | met, schematic with the extracted core as load |
-| coverage | at least 0 MHz | 43.7 MHz | ff_cold | met, extracted core |
-| fine_gain | 150 to 300 Hz/LSB | 172.2 Hz/LSB | ff_cold | met, extracted core |
+| coverage | at least 0 MHz | 48.8 MHz | ff_cold | met, extracted core |
+| fine_gain | 150 to 300 Hz/LSB | 181.9 Hz/LSB | ff_cold | met, extracted core |
 | monotonic | at least 0.001 mV | 2.28 mV | ff_cold | met, schematic |
 | monotonic_mismatch | at least 0.001 mV | 2.48 mV | tt, sample 6 | met, schematic |
-| phase_noise | at most -108 dBc/Hz at 1 MHz | -108.5 dBc/Hz | tt, sample 4 | met, model on the extracted core |
-| phase_noise_stretch | at most -115 dBc/Hz | -108.5 dBc/Hz | tt, sample 4 | missed (stretch, gates nothing) |
-| supply_current | 1 to 9 mA | 7.87 mA | tt | met, extracted core |
-| buffer_swing | at least 300 mV | 437 mV | ff_cold | met, extracted core |
-| function_typ | 150 to 300 Hz/LSB | 200.5 Hz/LSB | tt | met, extracted core and logic |
-| function_corners | at least 300 mV | 433 mV | ff_cold | met, extracted core and logic |
+| phase_noise | at most -108 dBc/Hz at 1 MHz | -114.5 dBc/Hz | tt, sample 4 | met, model on the extracted core |
+| phase_noise_stretch | at most -115 dBc/Hz | -114.5 dBc/Hz | tt, sample 4 | missed (stretch, gates nothing) |
+| supply_current | 1 to 9 mA | 7.97 mA | tt | met, extracted core |
+| buffer_swing | at least 300 mV | 435 mV | ff_cold | met, extracted core |
 | startup | at most 20 ns | 13.4 ns | ss_hot | met, extracted core |
 | filter_stability | 0 to 20% | 3.1% | ff_cold | met, schematic |
-| model_agreement | 0 to 10% | 5.7% | ss_cold | met, model against its own core transients |
-| logic_bench | 0 | 0 of 90206 clocks | tt | met, RTL in Icarus against the bit-true model |
+| model_agreement | 0 to 10% | 3.0% | ss_hot | met, model against its own core transients |
+| logic_bench | 0 | 0 of 217314 clocks | tt | met, RTL in Icarus against the bit-true model, DWA off, on and toggled |
 | logic_reset | 0 | 0 unknown bits | tt | met, Icarus |
 | logic_route | 0 | 0 violations | tt | met, the kit's stock OpenROAD flow |
-| logic_slack | at least 0 ns | 0.054 ns | slow and fast | met, 450 MHz with a 5% derate |
+| logic_slack | at least 0 ns | 0.0558 ns | slow and fast | met, 450 MHz with a 5% derate |
 
 The project's own rows, in the same run:
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
 | control_noise | at most -112 dBc/Hz at tt and ss_hot | -113.0 dBc/Hz | ss_hot | met, schematic, estimate from .noise |
-| vbv_startup | at most 40 us | 21.1 us | ss_hot | met, schematic |
-| vbv_overshoot | 0 to 20% | 0.008% | ss_hot | met, schematic |
-| vbv_core_overshoot | 0 to 20% | 3.4% | ff_cold | met, schematic |
 | vbv_rejection | -2 to 2% | -0.21% | ss_cold | met, schematic |
+| switching | at most 0.09% | 0.75% | ss_hot | missed, pending, schematic with the extracted core in the bench |
+| spur | at most -70 dBc | -54.0 dBc | tt, sample 2 | missed, pending, model |
 | core_amplitude (`signoff/dco_core.toml`) | at least 400 mV | 534 mV | ss_hot | met, extracted core, with DRC clean and LVS matched |
 
 The four planted faults were caught in the same run: the DAC bias line bypassed to VSS fails
@@ -118,14 +105,19 @@ half length the model's fine gain moves with the transistors': 105.7 against 109
 COARSE 8 at tt, where both read about 201 without the fault (model bench on a patched scratch
 copy, 2026-12-20).
 
-Fine gain reads 205.8, 227.3, 201.1 and 172.2 Hz/LSB at tt, ss_hot, ss_cold and ff_cold, and
-pushing 0.19, 1.00, 2.03 and 1.73 MHz/V. Over 8 mismatch samples at tt the fine gain reads 190.9
-to 206.0 Hz/LSB and VBV 927.7 to 934.8 mV (`signoff sim signoff/gainslope_dco.toml fine_gain
---corner tt --samples 8` on aabcac6, `doc/notes/vbv_ref_mismatch.md`). What spread is left comes
-from the DAC step, which follows the rppd sheet; `doc/notes/varactor_bias_attribution.md` takes
-it apart. The crossed corners are in `doc/crossed_corners.md`. The datasheet, `doc/datasheet.md`,
-is generated from this run. What is open stands in `signoff/pending`, and `make test` prints it;
-it now holds the switching and spur rows.
+Fine gain reads 212.5, 230.2, 210.1 and 181.9 Hz/LSB at tt, ss_hot, ss_cold and ff_cold, at
+COARSE 7, 5, 6 and 10, and pushing 1.65, 0.45, 0.87 and 1.29 MHz/V. VCTRL's mean over a core
+transient's window lies 0.44 to 0.93 mV below its source in those runs (vctrl_error_mv), because
+the start-up's common-mode step is still recovering. The switching row reads 0.53, 0.75, 0.71 and
+0.44% at the four corners, and the spur row -54.4 to -54.0 dBc over the 8 samples at tt, each at
+220 kHz for 32 + 1/4096. Over 8 mismatch samples at tt the fine gain reads 190.9 to 206.0 Hz/LSB
+and VBV 927.7 to 934.8 mV (`signoff sim signoff/gainslope_dco.toml fine_gain --corner tt
+--samples 8` on aabcac6, before the core transients carried the filter's output capacitor,
+`doc/notes/vbv_ref_mismatch.md`). What spread is left comes from the DAC step, which follows the
+rppd sheet; `doc/notes/varactor_bias_attribution.md` takes it apart. The crossed corners are in
+`doc/crossed_corners.md` (`make crossed` on 7faa5ea, also before that change). The datasheet,
+`doc/datasheet.md`, is generated from this run. What is open stands in `signoff/pending`, and
+`make test` prints it.
 
 ## The model
 
@@ -152,28 +144,31 @@ noise of the clocked logic and the pair's switching are estimates, and the bench
 
 | Model, no mismatch | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Fine gain, core transients (Hz/LSB) | 200.8 | 211.6 | 179.7 | 184.2 |
-| Fine gain, model (Hz/LSB) | 202.1 | 206.5 | 190.1 | 192.6 |
-| gain_err_pct (%) | 0.6 | 2.4 | 5.7 | 4.5 |
-| f at level 31, transients (GHz) | 1.7879 | 1.7330 | 1.7635 | 1.8446 |
-| f at level 31, model (GHz) | 1.7771 | 1.7238 | 1.7496 | 1.8322 |
-| Tank amplitude (mV, differential peak) | 582 | 541 | 594 | 610 |
-| Kv on VGB (MHz/V) | -319 | -291 | -274 | -340 |
+| Fine gain, core transients (Hz/LSB) | 204.1 | 213.1 | 187.2 | 190.5 |
+| Fine gain, model (Hz/LSB) | 202.8 | 206.8 | 189.9 | 193.6 |
+| gain_err_pct (%) | 0.7 | 3.0 | 1.5 | 1.6 |
+| f at level 31, transients (GHz) | 1.7828 | 1.7290 | 1.7594 | 1.8375 |
+| f at level 31, model (GHz) | 1.7772 | 1.7238 | 1.7494 | 1.8327 |
+| Tank amplitude (mV, differential peak) | 573 | 538 | 598 | 594 |
+| Kv on VGB (MHz/V) | -320 | -292 | -274 | -342 |
 | Tank Q | 10.9 | 10.4 | 10.7 | 11.3 |
-| Excess-noise factor F | 5.65 | 5.44 | 5.85 | 5.86 |
-| Tank, Leeson (dBc/Hz) | -126.5 | -125.2 | -127.7 | -127.6 |
-| Control node (dBc/Hz) | -114.9 | -114.0 | -116.8 | -116.1 |
+| Excess-noise factor F | 5.74 | 5.55 | 5.90 | 5.93 |
+| Tank, Leeson (dBc/Hz) | -126.3 | -125.1 | -127.7 | -127.3 |
+| Control node (dBc/Hz) | -114.9 | -113.9 | -116.8 | -116.1 |
 | pn_1mhz_dbc (dBc/Hz) | -114.6 | -113.6 | -116.5 | -115.8 |
-| Strongest folded line near 1 MHz (dBc) | -96.6 | -93.9 | -94.4 | -93.5 |
-| Spur from 1 mV at 1 MHz on VDD (dBc) | -70.0 | -69.9 | -69.0 | -69.0 |
+| Largest line, DWA on (dBc) | -54.2 | -50.9 | -51.9 | -56.3 |
+| Largest line, DWA off (dBc) | -37.1 | -33.9 | -34.8 | -39.2 |
+| Spur from 1 mV at 1 MHz on VDD (dBc) | -70.0 | -69.9 | -69.0 | -68.9 |
 
-At tt the control node carries the phase noise. Its DAC and filter give 7.9 nV/rtHz on VGB at
-1 MHz, and the mismatch folding 2.7 to 14.4 nV/rtHz over the 8 samples. The worst word is
-32 + 9/4096 or 32 + 4087/4096, whose first stage carries every 455 clocks and puts a line at
-0.989 MHz of -56.2 to -70.7 dBc (fold_spur_dbc). Sample 4 is 0.5 dB inside the limit, and the
-stretch limit of -115 dBc/Hz is missed by every sample. The line is the mismatch folding that the
-design review foresaw for small odd fractions. LSB dither on the MASH, which the review named as
-the fix should the limit be missed, has not been added.
+These are the model's runs in the CI run of faaa595. At tt the control node carries the phase
+noise. Its DAC and filter give 7.9 nV/rtHz on VGB at 1 MHz and the gate resistors 1.1 nV/rtHz.
+With the lines taken out, the units' and the switching errors leave at most 0.008 nV/rtHz with
+DWA and up to 2.3 nV/rtHz with the thermometer code over the 8 samples. Every sample reads -114.6
+to -114.5 dBc/Hz, 6.5 dB inside the limit and about 0.5 dB short of the stretch limit of
+-115 dBc/Hz. The largest line with DWA is the switching error's at 220 kHz for 32 + 1/4096,
+where the count of changing units kinks at mid code, and the spur row stays pending with its
+attempts. The corners' lines are printed, and the row judges the 8 samples at tt.
+`doc/phase_noise.png` is plotted from the model's run at tt in the same CI run.
 
 ## Using it
 
@@ -198,13 +193,11 @@ installs what the project needs and then runs the same command.
 
     make test
 
-Measured on this machine, `.ci/run` on a clean clone took 27.7 min on 8 cores for 15149e0 and
-31.2 min for cf8deef (2026-12-21), against the 30 min that CI aims at; the two commits differ only
-in how the control decks print their levels, so most of the 3.5 min between them is the machine.
-In the second run `signoff run` on the models configuration spent 27.8 min on its rows and 2.9 min
-on the planted faults. The whole testbench is the longest run: it starts about 9.5 min into CI,
-behind the rows ahead of it in signoff's queue, and takes 15 to 18 min at tt and ff_cold. The
-faults start once it ends. A 35 ns core
+Measured on this machine, `.ci/run` on a clean clone of faaa595 took 17.8 min on 8 cores
+(2026-12-21), within the 30 min that CI aims at. `signoff run` on the models configuration spent
+15.5 min on its rows and 1.7 min on the planted faults. The whole testbench is the longest run.
+It starts first at every corner, about 50 s into CI, and ends after 7 to 9.5 min at ss_hot, ss_cold
+and ff_cold and after 12 min at tt, where it runs two words. A 35 ns core
 transient on the extracted core takes about 4 s on one thread, one model run about 1.5 min, the
 logic's flow about 2.3 min on 2 cores, and `make core` about 6 min.
 

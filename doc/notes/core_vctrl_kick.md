@@ -10,6 +10,6 @@ moving.
 The core transients now hold VCTRL through 100 Ohm, with the biquad's 69 pF output capacitor
 on the node as in the top. No DC current flows into the varactors, so the steady
 state is the same. The two recover the drop with a time constant of about 8 ns, and VCTRL's mean
-over the 20 ns window of a 35 ns run lies 0.4 to 0.6 mV below its source (signoff sim of pushing
-at tt and of fine_gain at ff_cold, 2026-12-21). Each core transient prints that mean. With 1 kOhm
+over the 20 ns window of a 35 ns run lies 0.44 to 0.93 mV below its source over the four corners
+(pushing and fine_gain in the clean-clone CI run of faaa595). Each core transient prints that mean. With 1 kOhm
 and no capacitor VCTRL was still 1.5 mV low at 35 ns.
