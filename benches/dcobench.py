@@ -13,11 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 LSB_PER_LEVEL = 4096
 LEVELS = 64
 # VCTRL in core transients: the operating point's voltage through 100 Ohm, which stands for the
-# biquad's loop at DC, and the biquad's output capacitor (xcb, 69 pF), which holds VCTRL at the
-# tank's frequencies as in the top. A high resistance here lets the start-up's common-mode step
-# pull VCTRL down for microseconds.
+# biquad's loop at DC, and the biquad's own output capacitor, which holds VCTRL at the tank's
+# frequencies as in the top. A high resistance here lets the start-up's common-mode step pull
+# VCTRL down for microseconds.
 CONTROL_SOURCE_OHM = 100
-FILTER_OUTPUT_LOAD = "xcfilter vctrl 0 cap_cmim w=30u l=30u m=51"
 
 
 class BenchError(RuntimeError):
@@ -335,19 +334,25 @@ def coarse_sources(coarse, vdd):
 
 
 def control_source(voltage):
-    """VCTRL from a source at `voltage` (a number or an expression), loaded as the filter loads it."""
-    return f"vctrlsrc vset 0 {voltage}\nrctrl vset vctrl {CONTROL_SOURCE_OHM}\n{FILTER_OUTPUT_LOAD}"
+    """VCTRL from a source at `voltage`, a number or an expression."""
+    return f"vctrlsrc vset 0 {voltage}\nrctrl vset vctrl {CONTROL_SOURCE_OHM}"
 
 
-def core_circuit(point, coarse, control=None, tail="vbt", vbv=None):
+def core_circuit(point, coarse, control=None, tail="vbt", vbv=None, filter_load=True):
     """Bias, core, coil and buffer with its loads, VBV at the reference's operating point, VCTRL
     from control_source unless other lines drive it. `tail` is the net on the tail's gate (vdd
-    turns the tail off), and `vbv` may replace VBV's value with an expression."""
+    turns the tail off), and `vbv` may replace VBV's value with an expression. The biquad's
+    output capacitor loads VCTRL unless `filter_load` is False, for control lines that carry
+    the biquad itself."""
     bits = " ".join(f"c{bit}" for bit in range(4))
     if control is None:
         control = control_source(point.vctrl)
     if vbv is None:
         vbv = point.vbv
+    # Keep the load last. Its cap_cmim draws a mismatch value, and the draws follow netlist
+    # order, so anywhere earlier it would give the core's devices other draws than in the decks
+    # without it.
+    load = "\nxfilterload vctrl 0 biquad_output_load" if filter_load else ""
     return f"""{coarse_sources(coarse, point.vdd)}
 vsup vdd 0 {point.vdd}
 iref 0 iref 10u
@@ -359,7 +364,7 @@ xcoil tp tn ct coil
 xbuffer vdd 0 vbb vbg tp tn outp outn cml_buf
 xwires 0 vbp vbpc vbf vbt vbb vbg vref vbv 0 0 vctrl outp outn gainslope_wires
 cloadp outp 0 50f
-cloadn outn 0 50f"""
+cloadn outn 0 50f{load}"""
 
 
 # The gate resistors' value in dco_core. The presets below push offset / GATE_OHM through each.

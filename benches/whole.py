@@ -55,7 +55,7 @@ def preset_transient(corner, name, point, coarse, gate_offset, control_offset):
     wave = corner.folder / f"{name}.txt"
     control = (f"vdac dacsrc 0 {point.dacout}\nrdac dacsrc dacout {DAC_SOURCE_OHM}\n"
                "xfilter vdd 0 vbf dacout vctrl biquad")
-    body = f"""{bench.core_circuit(point, coarse, control)}
+    body = f"""{bench.core_circuit(point, coarse, control, filter_load=False)}
 ikick tp tn pwl(0 0 0.1n 0 0.2n 23m 0.3n 0)
 rkick tp tn 100k
 {filter_presets(point, gate_offset, control_offset)}

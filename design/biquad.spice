@@ -9,8 +9,13 @@ xca v1 VSS cap_cmim w=30u l=30u m=125                  $ 169 pF, with cb sets f0
 * Cell B takes its own output as the inverting input. With equal gm, Q = sqrt(cb / ca), and the
 * core's varactors on VCTRL (about 8 pF through their coupling capacitors) are part of cb.
 xb VDD VSS VBF v1 VOUT VOUT biquad_gm
-xcb VOUT VSS cap_cmim w=30u l=30u m=51                 $ 69 pF, plus the varactors
+xcb VOUT VSS biquad_output_load
 .ends biquad
+
+* output capacitor, also placed on VCTRL by the core transients, which have no biquad
+.subckt biquad_output_load OUT VSS
+xc OUT VSS cap_cmim w=30u l=30u m=51                   $ 69 pF, plus the varactors
+.ends biquad_output_load
 
 * gm cell, IOUT = gm (INP - INN), about 1.7 mS
 * The cells run 2.5 times the current that f0 alone needs, with ca and cb scaled to match,

@@ -227,51 +227,41 @@ def test_read_values_takes_printed_lines_with_all_digits():
         bench.read_values("vctrl0 = 2.0e-O1\n", ["vctrl0"])
 
 
+
 # VCTRL's load in the core transients against the top's
 
 DESIGN = Path(__file__).resolve().parent.parent / "design"
+POINT = bench.Point(32, 1.2, 0.2044, 0.9306)
 
 
-def two_terminal_elements(lines, first, second):
-    """(model, parameters) of each instance between two nodes, in either order."""
-    pair = {first.lower(), second.lower()}
+def instances(lines, subcircuit):
+    """Node lists of the instances of a subcircuit."""
     found = []
     for line in lines:
-        fields = line.split("$")[0].split()
-        if len(fields) < 4 or not fields[0].lower().startswith(("x", "c")):
-            continue
-        if {fields[1].lower(), fields[2].lower()} == pair and "=" not in fields[3]:
-            found.append((fields[3].lower(), tuple(sorted(field.lower() for field in fields[4:]))))
+        fields = line.split("$")[0].lower().split()
+        if len(fields) > 2 and fields[0].startswith("x") and fields[-1] == subcircuit:
+            found.append(tuple(fields[1:-1]))
     return found
 
 
-def subcircuit_lines(path, name):
-    lines, inside = [], False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", name]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            return lines
-        elif inside:
-            lines.append(line)
-    raise AssertionError(f"{path} has no subcircuit {name}")
+def biquad_lines():
+    lines = (DESIGN / "biquad.spice").read_text().splitlines()
+    start = lines.index(".subckt biquad VDD VSS VBF VIN VOUT")
+    return lines[start:start + lines[start:].index(".ends biquad")]
 
 
-def test_the_filter_has_an_output_capacitor_to_compare():
-    loads = two_terminal_elements(subcircuit_lines(DESIGN / "biquad.spice", "biquad"), "VOUT", "VSS")
-    assert ("cap_cmim", ("l=30u", "m=51", "w=30u")) in loads
+def test_the_biquad_takes_its_output_load_from_the_shared_subcircuit():
+    assert instances(biquad_lines(), "biquad_output_load") == [("vout", "vss")]
 
 
 def test_core_transients_load_vctrl_as_the_top_does():
-    # In the top, VCTRL is the biquad's output and carries its output capacitor.
-    loads = two_terminal_elements(subcircuit_lines(DESIGN / "biquad.spice", "biquad"), "VOUT", "VSS")
-    deck = bench.core_circuit(bench.Point(32, 1.2, 0.2044, 0.9306), 8).splitlines()
-    on_vctrl = two_terminal_elements(deck, "vctrl", "0")
-    assert loads and all(load in on_vctrl for load in loads)
+    deck = bench.core_circuit(POINT, 8).splitlines()
+    assert instances(deck, "biquad_output_load") == [("vctrl", "0")]
+    # last, so that the core's devices keep their mismatch draws
+    assert instances(deck[-1:], "biquad_output_load") == [("vctrl", "0")]
 
 
-def test_the_swept_control_source_carries_the_same_load():
-    loads = two_terminal_elements(subcircuit_lines(DESIGN / "biquad.spice", "biquad"), "VOUT", "VSS")
-    on_vctrl = two_terminal_elements(bench.control_source("{vset}").splitlines(), "vctrl", "0")
-    assert loads and all(load in on_vctrl for load in loads)
+def test_a_deck_that_carries_the_biquad_gets_no_second_load():
+    control = "xfilter vdd 0 vbf dacout vctrl biquad"
+    deck = bench.core_circuit(POINT, 8, control, filter_load=False).splitlines()
+    assert instances(deck, "biquad_output_load") == []

@@ -243,12 +243,11 @@ def test_core_circuit_of_the_benches_is_unchanged():
         "vc0 c0_src 0 1.2\nrc0 c0_src c0 1k\nvc1 c1_src 0 0.0\nrc1 c1_src c1 1k\n"
         "vc2 c2_src 0 0.0\nrc2 c2_src c2 1k\nvc3 c3_src 0 1.2\nrc3 c3_src c3 1k\n"
         "vsup vdd 0 1.2\niref 0 iref 10u\nvctrlsrc vset 0 0.2044\nrctrl vset vctrl 100\n"
-        "xcfilter vctrl 0 cap_cmim w=30u l=30u m=51\n"
         "xbias vdd 0 iref vbp vbpc vbf vbt vbb vbg vref dco_bias\nvvbvsrc vbv 0 0.9306\n"
         "xcore vdd 0 vbt vbv vctrl vref c0 c1 c2 c3 tp tn ct dco_core\nxcoil tp tn ct coil\n"
         "xbuffer vdd 0 vbb vbg tp tn outp outn cml_buf\n"
         "xwires 0 vbp vbpc vbf vbt vbb vbg vref vbv 0 0 vctrl outp outn gainslope_wires\n"
-        "cloadp outp 0 50f\ncloadn outn 0 50f")
+        "cloadp outp 0 50f\ncloadn outn 0 50f\nxfilterload vctrl 0 biquad_output_load")
     assert bench.core_circuit(POINT, 9) == expected
 
 
