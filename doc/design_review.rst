@@ -210,7 +210,7 @@ result where it has run.
        2026-12-20).
    * - C3
      - Core transients held VCTRL through 100 Ohm without the biquad's 69 pF output capacitor.
-       Pushing at tt read 0.19 MHz/V (CI of cf8deef), and 1.65 with it (CI of faaa595).
+       Pushing at tt read 0.19 MHz/V (CI of cf8deef), and 1.65 with it (CI of 31b0204).
      - minor
      - They carry it.
      - tests/test_dcobench.py

@@ -48,8 +48,8 @@ wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit faaa595
-(2026-12-21, 17.8 min on 8 cores), which ran `signoff run` on both configurations at every
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 31b0204
+(2026-12-21, 19.1 min on 8 cores), which ran `signoff run` on both configurations at every
 corner, with 8 mismatch samples at tt where a row asks for them. The core's configuration ended
 SIGNOFF PASS. The models configuration ended SIGNOFF OPEN, because its switching and spur rows
 are missed and stand in `signoff/pending`, so the design is not signed off. The core is drawn,
@@ -142,6 +142,8 @@ VBV, the gate resistors) and what is left of the record near 1 MHz once its line
 noise of the clocked logic and the pair's switching are estimates, and the bench says so.
 `make model` runs it at tt and plots `doc/phase_noise.png`.
 
+The model's runs in the same CI run of 31b0204, at each corner without mismatch:
+
 | Model, no mismatch | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | Fine gain, core transients (Hz/LSB) | 204.1 | 213.1 | 187.2 | 190.5 |
@@ -160,8 +162,7 @@ noise of the clocked logic and the pair's switching are estimates, and the bench
 | Largest line, DWA off (dBc) | -37.1 | -33.9 | -34.8 | -39.2 |
 | Spur from 1 mV at 1 MHz on VDD (dBc) | -70.0 | -69.9 | -69.0 | -68.9 |
 
-These are the model's runs in the CI run of faaa595. At tt the control node carries the phase
-noise. Its DAC and filter give 7.9 nV/rtHz on VGB at 1 MHz and the gate resistors 1.1 nV/rtHz.
+At tt the control node carries the phase noise. Its DAC and filter give 7.9 nV/rtHz on VGB at 1 MHz and the gate resistors 1.1 nV/rtHz.
 With the lines taken out, the units' and the switching errors leave at most 0.008 nV/rtHz with
 DWA and up to 2.3 nV/rtHz with the thermometer code over the 8 samples. Every sample reads -114.6
 to -114.5 dBc/Hz, 6.5 dB inside the limit and about 0.5 dB short of the stretch limit of
@@ -193,11 +194,11 @@ installs what the project needs and then runs the same command.
 
     make test
 
-Measured on this machine, `.ci/run` on a clean clone of faaa595 took 17.8 min on 8 cores
+Measured on this machine, `.ci/run` on a clean clone of 31b0204 took 19.1 min on 8 cores
 (2026-12-21), within the 30 min that CI aims at. `signoff run` on the models configuration spent
-15.5 min on its rows and 1.7 min on the planted faults. The whole testbench is the longest run.
-It starts first at every corner, about 50 s into CI, and ends after 7 to 9.5 min at ss_hot, ss_cold
-and ff_cold and after 12 min at tt, where it runs two words. A 35 ns core
+16.9 min on its rows and 1.7 min on the planted faults. The whole testbench is the longest run.
+It starts first at every corner, about 46 s into CI, and ends after 8 to 11 min at ss_hot, ss_cold
+and ff_cold and after 13.4 min at tt, where it runs two words. A 35 ns core
 transient on the extracted core takes about 4 s on one thread, one model run about 1.5 min, the
 logic's flow about 2.3 min on 2 cores, and `make core` about 6 min.
 
